@@ -8,7 +8,7 @@ CONFIG  := signoff/flodex.toml
 RTL     := rtl/flodex_sar.sv rtl/flodex_cosim.sv
 COSIM   := build/cosim/flodex_cosim.so
 
-.PHONY: all cosim tables deps convert test signoff clean
+.PHONY: all cosim tables deps convert loop-error test signoff clean
 
 all: cosim tables
 
@@ -44,6 +44,11 @@ build/tables/.done: scripts/gmid_tables.py scripts/comparator_table.py spice/flo
 # A short conversion of +0.3 FS at one corner, with codes and figures.
 convert: cosim
 	signoff sim $(CONFIG) power --corner $(CORNER)
+
+# Closed-loop filter error e(n) = vf(n) - g1 Vt(n) - g2 Vt(n-1), 24 conversions
+# of the adc_sine tone; its configuration stays outside signoff/, out of CI.
+loop-error: cosim
+	signoff sim diagnostics/loop.toml loop_error --corner $(CORNER)
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

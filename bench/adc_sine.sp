@@ -9,7 +9,8 @@ adc_sine  Flodex whole converter with a -1 dBFS sine
 * Input
 * ==============================================================================
 
-* Bin 1 of 64 codes at 5 MS/s. Conversions 5 to 68 are kept.
+* Bin 1 of 64 codes at 5 MS/s. Conversion 0 is the cleared one and
+* conversions 5 to 68 are kept, the last code valid at 14.195 us.
 .param amplitude = {vref*pow(10, -1/20)}
 .param f_tone    = {5e6/64}
 
@@ -23,7 +24,7 @@ vinnsrc    vinn_src 0  sin(0.5 {-amplitude/2} {f_tone})
 .control
 set num_threads=1
 save code7 code6 code5 code4 code3 code2 code1 code0 valid
-tran 0.5n 13.8u
+tran 0.5n 14.2u uic
 set wr_singlescale
 set wr_vecnames
 wrdata adc.txt code7 code6 code5 code4 code3 code2 code1 code0 valid

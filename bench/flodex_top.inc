@@ -2,10 +2,15 @@
 * flodex_top.inc  Supplies, clock, reset and converter of the converter benches
 * ------------------------------------------------------------------------------
 
-* Clock rising edges fall at multiples of 10 ns. rst_n rises at 23 ns, the
-* synchronised release lets the first conversion (a cleared one) start at
-* 50 ns, and conversion n starts at 50 + 200 n ns. Its input is sampled at
-* 35 ns into it and its code is valid from 145 ns into it.
+* Power-up. Every node starts at 0 V (tran ... uic) and the supply and the
+* reference ramp in 100 ns, so the run starts from a defined state with no
+* operating point. rst_n is held low while the bias settles (0.3 us at tt)
+* and rises at t_release + 23 ns. The synchronised release lets the first
+* conversion (a cleared one) start at t_release + 50 ns, and conversion n
+* starts 200 n ns later. vcm (0.2 us) settles in the hold. Clock rising
+* edges fall at multiples of 10 ns. A conversion samples its input 35 ns in
+* and its code is valid from 145 ns in.
+.param t_release = 400n
 
 .include ../spice/flodex_bias.spice
 .include ../spice/flodex_bootstrap.spice
@@ -21,16 +26,23 @@
 * 5,719.
 .options method=gear xtrtol=7
 
+* reltol=3e-4 takes 2,120 time points a conversion against 2,830 at 1e-4
+* (three-conversion runs at tt). At 1e-3 (1,540 points) the latch of the
+* comparator bench stayed balanced through its whole 5 ns window at 1 mV,
+* because gear steps of a few hundred ps damp its regeneration, and adc_dc at
+* ff lost 21 decisions in 488; at 3e-4 the bench decides in 0.45 ns at 10 uV.
+.options reltol=3e-4
+
 * ==============================================================================
 * Supplies, clock and reset
 * ==============================================================================
 
-vdd        vdd      0         {vdd}
-vrefsrc    vref_src 0         {vref}
+vdd        vdd      0         pwl(0 0 100n {vdd})
+vrefsrc    vref_src 0         pwl(0 0 100n {vref})
 rref       vref_src vref      2
 vclksrc    clk_src  0         pulse(0 {vdd} 10n 100p 100p 4.9n 10n)
 rclk       clk_src  clk       50
-vrstsrc    rst_src  0         pwl(0 0 23n 0 23.1n {vdd})
+vrstsrc    rst_src  0         pwl(0 0 {t_release+23n} 0 {t_release+23.1n} {vdd})
 rrst       rst_src  rst_n     50
 rinp       vinp_src vinp      100
 rinn       vinn_src vinn      100

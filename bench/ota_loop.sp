@@ -4,7 +4,6 @@ Flodex OTA loop gain in its three filter configurations
 * ------------------------------------------------------------------------------
 
 .include ../spice/flodex_bias.spice
-.include ../spice/flodex_comparator.spice
 .include ../spice/flodex_ota.spice
 
 * One side of the filter network around the OTA, with the switch sizes and
@@ -66,15 +65,16 @@ xota   inn inp outp outn vcm ibias frst vdd 0                     flodex_ota
 xhp    sump sumn outp topp vcm rst_on int_on fb_on vdd 0          filter_half
 xhn    sumn sump outn topn vcm rst_on int_on fb_on vdd 0          filter_half
 
-* top plates: 256 units to bottom plates that track the input through the
-* source impedance, the CDAC wiring and the comparator input
+* Top plates: 256 units to bottom plates that track the input through the
+* source impedance, and the CDAC wiring. The comparator input (two 16 um x
+* 0.2 um PMOS gates with the tail off, about 30 fF) is taken as a wire load
+* here, because its floating tail node stalls the operating point at ss.
 XCTP   topp     botp     cap_cmim w=58.4u l=58.4u
 XCTN   topn     botn     cap_cmim w=58.4u l=58.4u
 rbotp  botp     vin_s    100
 rbotn  botn     vin_s    100
-xwtp   topp     0        cparasitic c=40f
-xwtn   topn     0        cparasitic c=40f
-xcmp   topp topn 0 cmpp cmpn vdd 0                                flodex_comparator
+xwtp   topp     0        cparasitic c=70f
+xwtn   topn     0        cparasitic c=70f
 
 * ==============================================================================
 * Loop breaks
@@ -114,109 +114,225 @@ vcb    xota.cmfb czb     dc 0 ac 0
 rcb    czb      xota.capb 1e12
 icm    0        xota.cmfb dc 0 ac 0
 
-.options rshunt=1e12
+* Starting guesses for the operating point. Without them Newton stalls at ss,
+* where the feedback aids above and the input common-mode path through the
+* tail meet at -40 C.
+.nodeset v(outp)=0.3 v(outn)=0.3 v(sump)=0.3 v(sumn)=0.3 v(inp)=0.3 v(inn)=0.3
+.nodeset v(topp)=0.3 v(topn)=0.3 v(xota.cmfb)=0.35 v(xota.capa)=0.35 v(xota.capb)=0.35
+.nodeset v(xota.firstp)=0.6 v(xota.firstn)=0.6 v(xota.foldp)=0.2 v(xota.foldn)=0.2
+.nodeset v(xota.tail)=0.75 v(xota.vload)=0.65 v(xota.vbp)=0.62 v(xota.vcasn)=0.55
+.nodeset v(xhp.c12s)=0.3 v(xhp.c12t)=0.3 v(xhp.c3as)=0.3 v(xhp.c3at)=0.3 v(xhp.c3bs)=0.3
+.nodeset v(xhp.c3bt)=0.3 v(xhp.drive)=0.3 v(xhn.c12s)=0.3 v(xhn.c12t)=0.3 v(xhn.c3as)=0.3
+.nodeset v(xhn.c3at)=0.3 v(xhn.c3bs)=0.3 v(xhn.c3bt)=0.3 v(xhn.drive)=0.3
+
+* vntol is raised to 30 uV because the filter capacitors of the drive
+* configuration float on switch leakage alone, and at ss the Newton steps on
+* those nodes do not fall below about 10 uV. At the default the operating
+* point ends in the transient fallback, whose state gives other margins.
+.options rshunt=1e12 vntol=30u
 
 .control
 set num_threads=1
+set ac_points = 141
+set before = "$curplot"
 op
+strcmp op_fresh "$curplot" "$before"
+if $op_fresh = 0
+  echo "error: no operating point"
+end
 let vsupply = v(vdd)
 set vhigh = "$&vsupply"
-set dm_worst = 180
-set cm_worst = 180
 set cfg = 0
+set dm_count = 0
+set cm_count = 0
+
+* Every AC run starts from a freshly read circuit. The operating point then
+* never starts from the previous run's solution, which stalls Newton in the
+* drive configuration.
+* A failed AC run leaves the previous plot current, and a failed measure keeps
+* its old value. Each run is therefore checked for a new plot of full length,
+* and each measure starts from a value it can't return. A configuration prints
+* a margin only when both of its runs and all their measures succeeded.
 foreach name reset integration drive
-  if $cfg = 1
-    alter vrst dc = 0
-    alter vint dc = $vhigh
-    alter vfrst dc = 0
-    alter rdcp = 1m
-    alter rdcn = 1m
-  end
-  if $cfg = 2
-    alter vint dc = 0
-    alter vfbon dc = $vhigh
-  end
+  set dm_ok = 1
+  set cm_ok = 1
 
-  * differential, voltage then current injection
-  alter @vzp[acmag] = 0.5
-  alter @vzn[acmag] = -0.5
-  ac dec 20 1k 10g
-  let tv = -(v(sump) - v(sumn))/(v(inp) - v(inn))
-  set vplot = $curplot
-  alter @vzp[acmag] = 0
-  alter @vzn[acmag] = 0
-  alter @izp[acmag] = 0.5
-  alter @izn[acmag] = -0.5
-  ac dec 20 1k 10g
-  alter @izp[acmag] = 0
-  alter @izn[acmag] = 0
-  let ti = (i(vzp) - i(vzn))/((0.5 - i(vzp)) - (-0.5 - i(vzn)))
-  let tdm = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
-  let dm_db = db(tdm)
-  let dm_ph = 180/pi*cph(tdm)
-  meas ac dm_ugf when dm_db=0 fall=1
-  meas ac dm_phu find dm_ph when dm_db=0 fall=1
-  meas ac dm_low find dm_db at=1k
-  let dm_pm = 180 + dm_phu - 360*floor((360 + dm_phu)/360)
-  let dm_mhz = dm_ugf/1e6
-  echo "dm_ugf_{$name}_mhz = $&dm_mhz"
-  echo "dm_phase_margin_{$name}_deg = $&dm_pm"
-  if $cfg = 0
-    echo "dc_gain_db = $&dm_low"
-  end
-  if dm_pm < $dm_worst
-    set dm_worst = "$&dm_pm"
-  end
+  * runs: differential voltage and current injection, then common mode
+  foreach run 1 2 3 4
+    reset
+    if $cfg > 0
+      alter vrst dc = 0
+      alter vfrst dc = 0
+      alter rdcp = 1m
+      alter rdcn = 1m
+    end
+    if $cfg = 1
+      alter vint dc = $vhigh
+    end
+    if $cfg = 2
+      alter vfbon dc = $vhigh
+    end
+    set before = "$curplot"
 
-  * common mode, loop opened at the cmfb switch of the sensing set
-  if $cfg = 0
-    alter rhla = 100
-    alter rca = 1m
-    alter @vca[acmag] = 1
-  else
-    alter rhlb = 100
-    alter rcb = 1m
-    alter @vcb[acmag] = 1
-  end
-  ac dec 20 1k 10g
-  if $cfg = 0
-    let cv = -v(xota.capa)/v(xota.cmfb)
-  else
-    let cv = -v(xota.capb)/v(xota.cmfb)
-  end
-  set cplot = $curplot
-  alter @vca[acmag] = 0
-  alter @vcb[acmag] = 0
-  alter @icm[acmag] = 1
-  ac dec 20 1k 10g
-  alter @icm[acmag] = 0
-  if $cfg = 0
-    let ci = i(vca)/(1 - i(vca))
-  else
-    let ci = i(vcb)/(1 - i(vcb))
-  end
-  let tcm = ({$cplot}.cv*ci - 1)/({$cplot}.cv + ci + 2)
-  alter rhla = 1e12
-  alter rhlb = 1e12
-  alter rca = 1e12
-  alter rcb = 1e12
-  let cm_db = db(tcm)
-  let cm_ph = 180/pi*cph(tcm)
-  meas ac cm_ugf when cm_db=0 fall=1
-  meas ac cm_phu find cm_ph when cm_db=0 fall=1
-  let cm_pm = 180 + cm_phu - 360*floor((360 + cm_phu)/360)
-  let cm_mhz = cm_ugf/1e6
-  echo "cm_ugf_{$name}_mhz = $&cm_mhz"
-  echo "cm_phase_margin_{$name}_deg = $&cm_pm"
-  if cm_pm < $cm_worst
-    set cm_worst = "$&cm_pm"
+    if $run = 1
+      alter @vzp[acmag] = 0.5
+      alter @vzn[acmag] = -0.5
+      ac dec 20 1k 10g
+      strcmp fresh "$curplot" "$before"
+      if $fresh = 0
+        set dm_ok = 0
+      else
+        if length(frequency) < $ac_points
+          set dm_ok = 0
+        end
+        let tv = -(v(sump) - v(sumn))/(v(inp) - v(inn))
+        set vplot = $curplot
+      end
+    end
+    if $run = 2
+      alter @izp[acmag] = 0.5
+      alter @izn[acmag] = -0.5
+      ac dec 20 1k 10g
+      strcmp fresh "$curplot" "$before"
+      if $fresh = 0
+        set dm_ok = 0
+      else
+        if length(frequency) < $ac_points
+          set dm_ok = 0
+        end
+      end
+      if $dm_ok = 1
+        let ti = (i(vzp) - i(vzn))/((0.5 - i(vzp)) - (-0.5 - i(vzn)))
+        let tdm = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+        let dm_db = db(tdm)
+        let dm_ph = 180/pi*cph(tdm)
+        let dm_ugf = -1
+        let dm_phu = 1e9
+        let dm_low = 1e9
+        meas ac dm_ugf when dm_db=0 fall=1
+        meas ac dm_phu find dm_ph when dm_db=0 fall=1
+        meas ac dm_low find dm_db at=1k
+        if dm_ugf <= 0 or dm_phu = 1e9 or dm_low = 1e9
+          set dm_ok = 0
+        end
+      end
+      if $dm_ok = 1
+        let dm_pm = 180 + dm_phu - 360*floor((360 + dm_phu)/360)
+        let dm_mhz = dm_ugf/1e6
+        echo "dm_ugf_{$name}_mhz = $&dm_mhz"
+        echo "dm_phase_margin_{$name}_deg = $&dm_pm"
+        if $cfg = 0
+          echo "dc_gain_db = $&dm_low"
+        end
+        if $dm_count = 0
+          set dm_worst = "$&dm_pm"
+        end
+        if dm_pm < $dm_worst
+          set dm_worst = "$&dm_pm"
+        end
+        let count = $dm_count + 1
+        set dm_count = "$&count"
+      else
+        echo "error: differential runs of the $name configuration failed"
+      end
+    end
+
+    * common mode, loop opened at the cmfb switch of the sensing set
+    if $run = 3
+      if $cfg = 0
+        alter rhla = 100
+        alter rca = 1m
+        alter @vca[acmag] = 1
+        ac dec 20 1k 10g
+        strcmp fresh "$curplot" "$before"
+        if $fresh <> 0
+          let cv = -v(xota.capa)/v(xota.cmfb)
+        end
+      else
+        alter rhlb = 100
+        alter rcb = 1m
+        alter @vcb[acmag] = 1
+        ac dec 20 1k 10g
+        strcmp fresh "$curplot" "$before"
+        if $fresh <> 0
+          let cv = -v(xota.capb)/v(xota.cmfb)
+        end
+      end
+      if $fresh = 0
+        set cm_ok = 0
+      else
+        if length(frequency) < $ac_points
+          set cm_ok = 0
+        end
+        set cplot = $curplot
+      end
+    end
+    if $run = 4
+      alter @icm[acmag] = 1
+      if $cfg = 0
+        alter rhla = 100
+        alter rca = 1m
+        ac dec 20 1k 10g
+        strcmp fresh "$curplot" "$before"
+        if $fresh <> 0
+          let ci = i(vca)/(1 - i(vca))
+        end
+      else
+        alter rhlb = 100
+        alter rcb = 1m
+        ac dec 20 1k 10g
+        strcmp fresh "$curplot" "$before"
+        if $fresh <> 0
+          let ci = i(vcb)/(1 - i(vcb))
+        end
+      end
+      if $fresh = 0
+        set cm_ok = 0
+      else
+        if length(frequency) < $ac_points
+          set cm_ok = 0
+        end
+      end
+      if $cm_ok = 1
+        let tcm = ({$cplot}.cv*ci - 1)/({$cplot}.cv + ci + 2)
+        let cm_db = db(tcm)
+        let cm_ph = 180/pi*cph(tcm)
+        let cm_ugf = -1
+        let cm_phu = 1e9
+        meas ac cm_ugf when cm_db=0 fall=1
+        meas ac cm_phu find cm_ph when cm_db=0 fall=1
+        if cm_ugf <= 0 or cm_phu = 1e9
+          set cm_ok = 0
+        end
+      end
+      if $cm_ok = 1
+        let cm_pm = 180 + cm_phu - 360*floor((360 + cm_phu)/360)
+        let cm_mhz = cm_ugf/1e6
+        echo "cm_ugf_{$name}_mhz = $&cm_mhz"
+        echo "cm_phase_margin_{$name}_deg = $&cm_pm"
+        if $cm_count = 0
+          set cm_worst = "$&cm_pm"
+        end
+        if cm_pm < $cm_worst
+          set cm_worst = "$&cm_pm"
+        end
+        let count = $cm_count + 1
+        set cm_count = "$&count"
+      else
+        echo "error: common-mode runs of the $name configuration failed"
+      end
+    end
   end
   let next = $cfg + 1
   set cfg = "$&next"
 end
 
-echo "dm_phase_margin_deg = $dm_worst"
-echo "cm_phase_margin_deg = $cm_worst"
+if $op_fresh <> 0 and $dm_count = 3
+  echo "dm_phase_margin_deg = $dm_worst"
+end
+if $op_fresh <> 0 and $cm_count = 3
+  echo "cm_phase_margin_deg = $cm_worst"
+end
 .endc
 
 .end

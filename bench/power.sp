@@ -18,19 +18,19 @@ vinnsrc    vinn_src 0  dc {0.5-x_dc/2}
 * Run
 * ==============================================================================
 
-* Power is averaged over conversions 4 to 9, whole conversions after start-up.
+* Power is averaged over conversions 4 to 7, whole conversions after start-up.
 * Measures read copies made by let, because ngspice's meas finds nothing on
 * node vectors once XSPICE devices are in the circuit.
 .control
 set num_threads=1
 save code7 code6 code5 code4 code3 code2 code1 code0 valid vdd vref_src vinp_src vinn_src vdd#branch vrefsrc#branch vinpsrc#branch vinnsrc#branch
-tran 0.5n 2.2u
+tran 0.5n 2.05u uic
 let supply_power    = -vdd#branch*v(vdd)
 let reference_power = -vrefsrc#branch*v(vref_src)
 let input_power     = -vinpsrc#branch*v(vinp_src) - vinnsrc#branch*v(vinn_src)
-meas tran supply_w    avg supply_power    from=850n to=2050n
-meas tran reference_w avg reference_power from=850n to=2050n
-meas tran input_w     avg input_power     from=850n to=2050n
+meas tran supply_w    avg supply_power    from=1250n to=2050n
+meas tran reference_w avg reference_power from=1250n to=2050n
+meas tran input_w     avg input_power     from=1250n to=2050n
 let supply_mw    = supply_w*1e3
 let reference_mw = reference_w*1e3
 let input_mw     = input_w*1e3

@@ -8,8 +8,10 @@ Flodex sampling network SFDR
 .include ../spice/flodex_comparator.spice
 .include ../spice/flodex_bias.spice
 
+* The tone sits at bin 2 of a 33-conversion record, 303 kHz. That is the
+* shortest coherent record with a prime bin near the specified 301 kHz.
 .param amplitude={0.5*pwr(10, -1/20)}
-.param fin={5/83*5e6}
+.param fin={2/33*5e6}
 
 * ==============================================================================
 * Supplies and references
@@ -23,7 +25,7 @@ Xbias  vref  ibias  vcm  vdd  vss  flodex_bias
 XMld   ibias  ibias  vss  vss  sg13_lv_nmos  w=4u  l=1u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
 * ==============================================================================
-* Input, -1 dBFS at bin 5 of 83 conversions
+* Input, -1 dBFS
 * ==============================================================================
 
 Vinp   inp_src  0  sin(0.5 {amplitude} {fin} 0 0 0)
@@ -37,7 +39,8 @@ Rinn   inn_src  vinn  100
 
 * Conversion k runs from 200k ns. trk is high from -50 to 40, rst_top from
 * -50 to -10, the feedback drive (below) from -5 to 35 and conv from 45 to 145.
-* The code stays at 128.
+* The code stays at 0x80, which is both the MSB trial from 45 to 55 and the
+* value the logic returns to at 155.
 Vtrk   trk_src  0  pulse({vdd} 0 39.95n 100p 100p 109.9n 200n)
 Vrst   rst_src  0  pulse(0 {vdd} 149.95n 100p 100p 39.9n 200n)
 Vconv  conv_src 0  pulse(0 {vdd} 44.95n 100p 100p 99.9n 200n)
@@ -87,34 +90,13 @@ XWtrk  trk    0  cparasitic c=20f
 .control
 set num_threads=1
 option method=gear
-* every node is kept, because the stress check reads each device terminal
-tran 0.5n 16.86u
 
-* Held top-plate value of conversions 2 to 84, read at 55 ns of each, when the
-* first decision ends. The code stays at 128 here, so the top plates stay at
-* their full swing, where the reset switches leak at ff; a later read would
-* charge this network with leakage that a real search cuts short.
-let held_top = v(topp,topn)
-set tran_plot = $curplot
-setplot new
-let conversion = vector(83)
-let read_time = 455e-9 + 200e-9 * conversion
-setscale read_time
-let held = interpolate({$tran_plot}.held_top)
-set wr_singlescale
-set wr_vecnames
-wrdata sampling_held.txt held
-setplot $tran_plot
+* The 2 ns step limit keeps SFDR within 0.4 dB and the stress within 0.1 mV of
+* a run with 0.5 ns steps at tt and ff. Do not loosen reltol: at 3e-4 the
+* boosted gate's held stress moves by 1.6 mV at ff.
+option reltol=1e-4
 
-* Stress between gate, drain and source of every bootstrap device and input
-* switch, node pairs in twos. Bulk pairs are reported apart, because an NMOS on
-* the grounded substrate sees the boosted gate against its body by design.
-* A stress counts when it is held for 1 ns: on the 0.5 ns grid of linearize,
-* the least of three neighbouring samples. Switching edges of 100 ps overshoot
-* any CMOS node by tens of mV (a chain of kit inverters reaches 1.31 V at tt)
-* and are left out, while a boosted gate across an uncascoded device stays for
-* nanoseconds and is caught.
-linearize
+* Only the nodes of the stress pairs and the top plates are kept.
 * pairs from scripts/stress_pairs.py, do not edit
 set pairs = (
 + trk xbp.a1  trk vss  xbp.a1 vss  trk vdd
@@ -175,43 +157,113 @@ set pairs = (
 + )
 let pair_count = 436
 * end of generated pairs
-let max_stress = 0
+save $pairs topp topn
+tran 0.5n 6.86u 0 2n
+
+* A transient that stops early still leaves a plot, so its end is checked
+* before anything is written or printed.
+let end_time = time[length(time) - 1]
+set complete = 0
+if end_time > 6.86e-6 - 1e-12
+  set complete = 1
+else
+  echo "error: transient ended at $&end_time s"
+end
+unlet end_time
+
+* Held top-plate value of conversions 2 to 34, read at 55 ns of each, when the
+* first decision ends. The code stays at 0x80 here, so the top plates stay at
+* their full swing, where the reset switches leak at ff; a later read would
+* charge this network with leakage that a real search cuts short.
+if $complete = 1
+  let held_top = v(topp,topn)
+  set tran_plot = $curplot
+  setplot new
+  let conversion = vector(33)
+  let read_time = 455e-9 + 200e-9 * conversion
+  setscale read_time
+  let held = interpolate({$tran_plot}.held_top)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata sampling_held.txt held
+  setplot $tran_plot
+end
+
+* Stress between gate, drain and source of every bootstrap device and input
+* switch. Bulk pairs are reported apart, because an NMOS on the grounded
+* substrate sees the boosted gate against its body by design.
+* A stress counts when it is held for 1 ns: on the 0.5 ns grid of linearize,
+* the least of three neighbouring samples. Switching edges of 100 ps overshoot
+* any CMOS node by tens of mV (a chain of kit inverters reaches 1.31 V at tt)
+* and are left out, while a boosted gate across an uncascoded device stays for
+* nanoseconds and is caught.
+* A pair whose difference can't be formed keeps the one-point placeholder, so
+* it is counted as failed and no figure is printed.
+linearize
+let points = length(time)
+let checked = 0
+let failed = 0
 let k = 1
 while k <= pair_count
   set first = "$&k"
   let k = k + 1
   set second = "$&k"
   let k = k + 1
+  let stress = 0
   let stress = abs(v($pairs[$first]) - v($pairs[$second]))
-  let last = length(stress) - 1
-  let held_a = stress[0,last-2]
-  let held_b = stress[1,last-1]
-  let held_c = stress[2,last]
-  let held_ab = (held_a + held_b - abs(held_a - held_b))/2
-  let stress = vecmax((held_ab + held_c - abs(held_ab - held_c))/2)
-  if stress > max_stress
-    let max_stress = stress
-    set stress_pair = "$pairs[$first] and $pairs[$second]"
+  if length(stress) = points
+    let last = points - 1
+    let held_a = stress[0,last-2]
+    let held_b = stress[1,last-1]
+    let held_c = stress[2,last]
+    let held_ab = (held_a + held_b - abs(held_a - held_b))/2
+    let stress = vecmax((held_ab + held_c - abs(held_ab - held_c))/2)
+    if checked = 0
+      let max_stress = stress
+      set stress_pair = "$pairs[$first] and $pairs[$second]"
+    end
+    if stress > max_stress
+      let max_stress = stress
+      set stress_pair = "$pairs[$first] and $pairs[$second]"
+    end
+    let checked = checked + 1
+  else
+    let failed = failed + 1
   end
 end
 
-let max_bulk = 0
+let bulk_checked = 0
 foreach node gatep gaten xbp.pgate xbn.pgate xbp.bot xbn.bot vinp vinn
+  let stress = 0
   let stress = abs(v($node) - v(vss))
-  let last = length(stress) - 1
-  let held_a = stress[0,last-2]
-  let held_b = stress[1,last-1]
-  let held_c = stress[2,last]
-  let held_ab = (held_a + held_b - abs(held_a - held_b))/2
-  let stress = vecmax((held_ab + held_c - abs(held_ab - held_c))/2)
-  if stress > max_bulk
-    let max_bulk = stress
+  if length(stress) = points
+    let last = points - 1
+    let held_a = stress[0,last-2]
+    let held_b = stress[1,last-1]
+    let held_c = stress[2,last]
+    let held_ab = (held_a + held_b - abs(held_a - held_b))/2
+    let stress = vecmax((held_ab + held_c - abs(held_ab - held_c))/2)
+    if bulk_checked = 0
+      let max_bulk = stress
+    end
+    if stress > max_bulk
+      let max_bulk = stress
+    end
+    let bulk_checked = bulk_checked + 1
+  else
+    let failed = failed + 1
   end
 end
 
-echo "largest stress between $stress_pair"
-echo "max_stress_v = $&max_stress"
-echo "max_bulk_v = $&max_bulk"
+if failed > 0 or checked < pair_count/2 or bulk_checked < 8
+  let listed = pair_count/2
+  echo "error: $&failed stress pairs failed, $&checked of $&listed checked"
+end
+if $complete = 1 and failed = 0 and checked = pair_count/2 and bulk_checked = 8
+  echo "largest stress between $stress_pair"
+  echo "max_stress_v = $&max_stress"
+  echo "max_bulk_v = $&max_bulk"
+end
 .endc
 
 .end

@@ -63,8 +63,9 @@ still miss are listed in signoff/pending with their figures.
      - serious
      - That clear was dropped. Case S1 below brings a full clear of the
        filter on a clipped code instead.
-     - overload bench (row overload_recovery); the 0 dBFS and +1 dBFS model
-       runs come with the error and noise model.
+     - adc_dc opens with six codes at +1.0 V and prints
+       recovery_conversions (row overload_recovery); the 0 dBFS and +1 dBFS
+       model runs come with the error and noise model.
    * - R6
      - d_cosim outputs start at zero, so the first conversion after power-up
        put an uncleared OTA output on the top plates.
@@ -73,8 +74,8 @@ still miss are listed in signoff/pending with their figures.
        plates at Vcm and valid low. Release is synchronised, starts on a
        conversion boundary and is followed by one cleared conversion.
        Benches discard the first 4 codes.
-     - adc_dc, adc_sine, power and overload start from reset; logic_reset
-       comes with the Icarus reset test.
+     - adc_dc, adc_sine and power start from reset; logic_reset comes with
+       the Icarus reset test.
    * - R7
      - The impulse bench was ill-defined (3 instead of -1 for the second
        response, offset of tens of percent, one C3 tested).
@@ -132,5 +133,110 @@ still miss are listed in signoff/pending with their figures.
      - A conversion whose code is 0 or 255 skips its residue read and
        integration and keeps the filter in reset, so the next conversion
        starts from a cleared filter.
-     - overload: +1.0 V, then +0.3 FS, prints recovery_conversions (row
+     - adc_dc: +1.0 V, then +0.3 FS, prints recovery_conversions (row
        overload_recovery, 2 or fewer).
+
+2. Findings on the first converter
+==================================
+
+The first converter that ran was reviewed from its netlists, benches, failure
+notes and a clean CI run. The table continues the numbering above.
+Findings marked open belong to the corner and mismatch work and stand in
+signoff/pending where they hold a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - adc_sine gave 53.6 dB at tt. One falling edge at 145 ns ended the
+       residue read, opened the reference rails and returned the DAC to
+       0x80, so C1 to C3 caught a code-dependent charge while a top plate
+       dipped to -0.40 V.
+     - serious
+     - The read now ends on the rising edge at 140 ns, conv falls at
+       145 ns and the DAC returns at 155 ns, under the top-plate reset.
+     - adc_sine (row conversion_tt); adc_dc's min_gap_ns includes rs
+       against conv and against every DAC bit; the impulse deck steps its
+       DAC by about 40 LSB on the 155 ns edge; make loop-error prints the
+       closed-loop error e(n).
+   * - R16
+     - Every deck that holds the OTA had no operating point at ss, and at tt
+       the converter fell back to a transient operating point.
+     - serious
+     - Every converter deck and the impulse deck start from a 100 ns
+       supply and reference ramp with uic and rst_n low, as at power-up.
+       The sequencer runs frst in the cleared conversion, so the
+       switched-capacitor CMFB settles before the first kept code.
+     - adc_dc, adc_sine, power and impulse at every corner; their logs
+       show the uic start and no transient operating point.
+   * - R17
+     - impulse printed g1 = 2 and g2 = -1 when its transients failed, and
+       ota_loop printed 180 degrees at ss when every AC run failed.
+     - serious
+     - Worst-of trackers start empty, and a failed run or measure prints no
+       figure.
+     - impulse, ota_loop and sampling decks.
+   * - R18
+     - About 300 whole-converter conversions at 60 CPU-seconds each pass
+       CI's 120 minutes on a machine with 2 cores.
+     - serious
+     - reltol=1e-3 on the converter decks (chosen against reference runs at
+       1e-4), the overload run merged into adc_dc, a 400 ns power-up hold,
+       a four-conversion power average, one impulse transient, a shorter
+       sampling deck.
+     - README.md, CPU table of the CI run.
+   * - R19
+     - The impulse bench's first transient read 1.918 and -0.947 while the
+       second parity read 1.987 and -1.006.
+     - moderate
+     - One transient fires every impulse from the same cleared state.
+     - impulse prints each parity's pair.
+   * - R20
+     - The common-mode loop has no margin over 45 degrees at ss and tt.
+     - moderate
+     - Open for the corner work.
+     - ota_loop at every corner.
+   * - R21
+     - ota_loop builds its own copy of the filter network.
+     - moderate
+     - Open for the corner work.
+     - ota_loop.
+   * - R22
+     - At ff a full-scale input reads 251 to 254, through weak-inversion
+       leakage of the off top-plate switches.
+     - minor
+     - Open for the corner work.
+     - adc_dc at ff prints clipped_code.
+   * - R23
+     - device_stress misses by about 1 mV held for 1 ns.
+     - minor
+     - Kept as a row; open.
+     - sampling.
+   * - R24
+     - The CPU budget was out of reach with the first levers.
+     - serious
+     - As R18, with the budget table of runs and conversions in README.md.
+     - README.md against the CI run.
+   * - R25
+     - Capacitor values read from the netlist text carry no mismatch.
+     - moderate
+     - The model will measure the CDAC bit weights in each sample's run.
+     - comes with the error and noise model.
+   * - R26
+     - The overload clear fires on code 255 within one LSB of the rail
+       without clipping.
+     - minor
+     - The usable range is stated as +125 and -126 LSB.
+     - logic bench at both rails and the model's 0 dBFS case, which come
+       with the model.
+   * - R27
+     - With 257 units a side, +0.3 FS gives a mean code of 166.55.
+     - minor
+     - /257 in the model's map and in README.md.
+     - agreement bench, with the model.

@@ -204,3 +204,28 @@ The excess therefore comes from the transistor filter in closed loop and not
 from its small-signal coefficients. The cause is not found yet; the next step
 compares vf with 2 Vt(n) - Vt(n-1) conversion by conversion in this run's
 conditions.
+
+22. Comparator held balanced by the time step
+=============================================
+
+With the converter decks at reltol=1e-3 (1,540 time points a conversion
+against 2,830 at 1e-4), adc_dc at ff_1p32V_85C lost 21 of 488 comparator
+decisions: neither output rose within the 5 ns pulse, the logic kept those
+bits, and the codes swung by 15 LSB. The comparator bench, run with the
+converter's 0.5 ns step and reltol=1e-3, gave no decision at 1 mV either,
+while with its own 20 ps step limit it decides in 0.46 ns at 1 mV and 0.65 ns
+at 1 uV. Gear steps of a few hundred picoseconds damp the latch's
+regeneration, so a balanced latch stays balanced. The bench decided at
+10 uV with reltol times trtol at 2.1e-3 or less (3e-4 with the xtrtol of 7
+that the decks use) and failed at 3e-3 and above. The converter decks now
+run at reltol=3e-4 (2,120 time points a conversion).
+
+23. Common-mode reference too slow for a power-up start
+=======================================================
+
+The converter decks start from a supply ramp. With 10 kOhm divider units,
+vcm charged its 32 pF through 21 kOhm (0.67 us), so the first codes of a run
+saw vcm 30 to 60 mV low and the +1.0 V input read 251 to 254 at tt: the MSB
+step took the N top plate further below ground, where the off switches
+leak. The divider units are now 3 kOhm (33 uA from vref, 0.2 us), so vcm
+settles within the 400 ns power-up hold.

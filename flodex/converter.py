@@ -10,7 +10,8 @@ CODE_BITS = [f"code{bit}" for bit in range(7, -1, -1)]
 
 # Hand-overs that move charge: the first phase must have fallen before the
 # second one rises (break before make), or, for bottom-plate sampling, before
-# the second one falls.
+# the second one falls. The residue read must also be over before the
+# reference rails open and before any DAC bit moves.
 HANDOVERS = [
     ("rst_top", "fb", "rise"),
     ("int", "fb", "rise"),
@@ -20,7 +21,16 @@ HANDOVERS = [
     ("frst", "rs", "rise"),
     ("rs", "int", "rise"),
     ("rs", "rst_top", "rise"),
+    ("rs", "conv", "fall"),
+    ("rs", "dp", "both"),
 ]
+
+# A bit that keeps its level through a record has no edge of its own, so the
+# DAC bits are judged together.
+GROUPS = {"dp": [f"dp{bit}" for bit in range(7, -1, -1)]}
+
+EDGES = {"rise": [True], "fall": [False], "both": [True, False]}
+
 
 def codes_at_valid(table, vdd, strobe_delay=2e-9):
     """Offset-binary codes read shortly after each rising edge of valid."""
@@ -68,14 +78,20 @@ def comparator_slack(table, vdd, start=0.0):
 def phase_gaps(table, vdd, handovers=HANDOVERS, start=0.0):
     """Smallest gap from each phase's falling edge to the edge of the phase after it.
 
-    An edge of the second phase while the first is still high is an overlap and
-    gives a negative gap: the time the first phase still has to fall.
+    The edge is "rise", "fall" or "both", and the second phase may name a group
+    of signals whose edges count together. An edge of the second phase while the
+    first is still high is an overlap and gives a negative gap: the time the
+    first phase still has to fall.
     """
     time = table["time"]
     gaps = {}
     for first, second, edge in handovers:
         falls = crossings(time, table[first], vdd / 2, rising=False)
-        moves = crossings(time, table[second], vdd / 2, rising=(edge == "rise"))
+        if edge not in EDGES:
+            raise ValueError(f"hand-over {first} to {second}: unknown edge {edge!r}")
+        moves = np.sort(np.concatenate([crossings(time, table[name], vdd / 2, rising=rising)
+                                        for name in GROUPS.get(second, [second])
+                                        for rising in EDGES[edge]]))
         worst = np.inf
         for move in moves[moves >= start]:
             if value_at(time, table[first], move) > vdd / 2:

@@ -13,8 +13,9 @@ from flodex.spectrum import power_spectrum, sfdr_db
 from flodex.waveform import read_table
 
 HELD_FILE = "sampling_held.txt"
-CONVERSIONS = 83
-SIGNAL_BIN = 5
+CONVERSIONS = 33
+SIGNAL_BIN = 2
+PERIOD_S = 200e-9
 
 
 def held_samples(run_dir):
@@ -23,6 +24,9 @@ def held_samples(run_dir):
     held = table["held"]
     if held.size != CONVERSIONS:
         raise ValueError(f"{HELD_FILE}: {held.size} conversions, expected {CONVERSIONS}")
+    steps = np.diff(table["read_time"])
+    if np.any(np.abs(steps - PERIOD_S) > 1e-12):
+        raise ValueError(f"{HELD_FILE}: reads are not one conversion ({PERIOD_S:g} s) apart")
     return held
 
 

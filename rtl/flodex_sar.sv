@@ -66,20 +66,31 @@ module flodex_sar (
         else if (run && slot == LastSlot && clearing)
             cleared_left <= cleared_left - 2'd1;
 
+    // A code at either rail leaves a residue the loop cannot hold. Such a
+    // conversion skips its residue read and integration and keeps the filter
+    // in reset, so the next conversion starts from a cleared filter instead of
+    // winding the residue up while the input stays out of range.
+    assign at_rail = (dp == 8'h00) || (dp == 8'hff);
+
     // =========================================================================
     // Rising-edge phases
     // =========================================================================
 
+    // The residue read ends on the rising edge at 140 ns, 5 ns before the
+    // reference rails open and 15 ns before the DAC returns, so no switch of
+    // C1 to C3 still conducts while the top plates are kicked.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             trk       <= 1'b1;
             rst_top   <= 1'b1;
             integrate <= 1'b0;
+            rs        <= 1'b0;
             sel       <= 1'b0;
         end else if (run) begin
             trk       <= (next_slot >= 5'd15) || (next_slot <= 5'd3);
             rst_top   <= (next_slot >= 5'd15) && (next_slot <= 5'd18);
             integrate <= !clearing && !clipped && (next_slot >= 5'd15) && (next_slot <= 5'd18);
+            rs        <= !clearing && (next_slot == 5'd13) && !at_rail;
             if (next_slot == 5'd0) sel <= !sel;
         end
 
@@ -88,27 +99,21 @@ module flodex_sar (
     // =========================================================================
 
     // Each of these ends on a falling edge, 5 ns before the phase that takes
-    // its charge over.
-    // A code at either rail leaves a residue the loop cannot hold. Such a
-    // conversion skips its residue read and integration and keeps the filter
-    // in reset, so the next conversion starts from a cleared filter instead of
-    // winding the residue up while the input stays out of range.
-    assign at_rail = (dp == 8'h00) || (dp == 8'hff);
-
+    // its charge over. A cleared conversion keeps rs and integrate off but
+    // runs frst as usual, so the OTA's switched-capacitor common-mode feedback
+    // swaps its sets and settles before the first kept conversion.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
             fb         <= 1'b0;
             conv       <= 1'b0;
             frst       <= 1'b1;
-            rs         <= 1'b0;
             cmp_enable <= 1'b0;
             clipped    <= 1'b0;
         end else begin
             fb         <= run && ((slot == LastSlot) || (slot <= 5'd2));
             conv       <= run && (slot >= 5'd4) && (slot <= 5'd13);
-            frst       <= !run || clearing || ((slot >= 5'd4) && (slot <= 5'd11))
+            frst       <= !run || ((slot >= 5'd4) && (slot <= 5'd11))
                           || ((slot == 5'd13) && at_rail) || ((slot >= 5'd14) && clipped);
-            rs         <= run && !clearing && (slot == 5'd13) && !at_rail;
             cmp_enable <= run && (slot >= 5'd4) && (slot <= 5'd11);
             if (slot == 5'd13)     clipped <= run && at_rail;
             else if (slot == 5'd0) clipped <= 1'b0;
@@ -139,11 +144,13 @@ module flodex_sar (
                 if (bit_index != 3'd0) dp[bit_index - 3'd1] <= 1'b1;
             end
 
+            // Code and valid at 145 ns with the release, DAC return at
+            // 155 ns while the top plates are in reset.
             if (slot == 5'd14) begin
                 code  <= dp;
                 valid <= !clearing;
+            end else if (slot == 5'd15) begin
                 dp    <= 8'h80;
-                end else if (slot == 5'd15) begin
                 valid <= 1'b0;
             end
         end

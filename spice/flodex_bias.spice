@@ -37,18 +37,21 @@ XMs1  vp  ss   vn   vss  sg13_lv_nmos  w=0.5u   l=0.13u ng=1  as=0.17p   ad=0.17
 * ==============================================================================
 * Vcm divider
 * ==============================================================================
-* Ten equal units from vref, three of them below vcm.
+* Ten equal units from vref, three of them below vcm. 3 kOhm units draw 33 uA
+* from vref and give vcm 6.4 kOhm on 32 pF, 0.2 us, so vcm settles within the
+* power-up hold and the discarded codes (10 kOhm units left the first kept
+* codes of a power-up run 30 mV low, and full scale read 253 at tt).
 
-XRd1   vref  vd1   vss  rppd  w=0.5u  l=19u  b=0   ; 10 kOhm unit, 10 uA from 1.0 V
-XRd2   vd1   vd2   vss  rppd  w=0.5u  l=19u  b=0
-XRd3   vd2   vd3   vss  rppd  w=0.5u  l=19u  b=0
-XRd4   vd3   vd4   vss  rppd  w=0.5u  l=19u  b=0
-XRd5   vd4   vd5   vss  rppd  w=0.5u  l=19u  b=0
-XRd6   vd5   vd6   vss  rppd  w=0.5u  l=19u  b=0
-XRd7   vd6   vcm   vss  rppd  w=0.5u  l=19u  b=0
-XRd8   vcm   vd8   vss  rppd  w=0.5u  l=19u  b=0
-XRd9   vd8   vd9   vss  rppd  w=0.5u  l=19u  b=0
-XRd10  vd9   vss   vss  rppd  w=0.5u  l=19u  b=0
+XRd1   vref  vd1   vss  rppd  w=0.5u  l=5.7u  b=0  ; 3.0 kOhm unit (scratch op run), 33 uA from 1.0 V
+XRd2   vd1   vd2   vss  rppd  w=0.5u  l=5.7u  b=0
+XRd3   vd2   vd3   vss  rppd  w=0.5u  l=5.7u  b=0
+XRd4   vd3   vd4   vss  rppd  w=0.5u  l=5.7u  b=0
+XRd5   vd4   vd5   vss  rppd  w=0.5u  l=5.7u  b=0
+XRd6   vd5   vd6   vss  rppd  w=0.5u  l=5.7u  b=0
+XRd7   vd6   vcm   vss  rppd  w=0.5u  l=5.7u  b=0
+XRd8   vcm   vd8   vss  rppd  w=0.5u  l=5.7u  b=0
+XRd9   vd8   vd9   vss  rppd  w=0.5u  l=5.7u  b=0
+XRd10  vd9   vss   vss  rppd  w=0.5u  l=5.7u  b=0
 
 * four instances because the cmim cell stops at 8 pF
 XCv1  vcm  vss  cap_cmim  w=72.9u  l=72.9u   ; 8 pF, four give 32 pF against the reset charge

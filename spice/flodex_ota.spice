@@ -8,14 +8,20 @@
 * Bias
 * ==============================================================================
 * The NMOS mirrors sit at the fold-node Vds behind cascodes, so the sinks, the
-* PMOS bias branch and the CMFB control device share one ratio error and the
-* output common mode stays within 10 mV of vcm at every corner.
+* PMOS bias branch and the CMFB control device share one ratio error. The
+* output common mode then lands 4 mV (ss) to 12 mV (ff) below vcm.
 
 XMB    ibias   ibias   vss     vss   sg13_lv_nmos w=10u  l=1u    ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u ; 20 uA diode, gm/ID 14 at L 1u (gmid_nmos tt)
 XMBP   vbpx    ibias   vss     vss   sg13_lv_nmos w=10u  l=1u    ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u ; copy of XMB for the PMOS bias, 18.5 uA
 XMBPC  vbp     vcasn   vbpx    vss   sg13_lv_nmos w=6.8u l=0.5u  ng=1  as=2.31p ad=2.31p ps=14.3u pd=14.3u ; density of XMCP, holds XMBP at the fold Vds
 XMBD   vbp     vbp     vdd     vdd   sg13_lv_pmos w=12u  l=0.5u  ng=2  as=4.08p ad=2.28p ps=25.4u pd=12.8u ; gm/ID 12 at L 0.5u, 18.5 uA (gmid_pmos tt)
-XMCB   vcasn   vbp     vdd     vdd   sg13_lv_pmos w=6u   l=0.5u  ng=1  as=2.04p ad=2.04p ps=12.7u pd=12.7u ; half of XMBD, 9.5 uA into the cascode bias
+
+* The cascode bias takes its current from ibias through a mirror of its own.
+* Fed from vbp, it closed a loop with XMBPC that rests at zero current (vbp at
+* vdd, vcasn at 0): after a power-up at ss the OTA stayed off for 6 us.
+XMCS   vcb     ibias   vss     vss   sg13_lv_nmos w=4.6u l=1u    ng=1  as=1.56p ad=1.56p ps=9.88u pd=9.88u ; 9.2 uA copy of XMB
+XMCG   vcb     vcb     vdd     vdd   sg13_lv_pmos w=6u   l=0.5u  ng=1  as=2.04p ad=2.04p ps=12.7u pd=12.7u ; diode for XMCB
+XMCB   vcasn   vcb     vdd     vdd   sg13_lv_pmos w=6u   l=0.5u  ng=1  as=2.04p ad=2.04p ps=12.7u pd=12.7u ; 1:1 with XMCG, 9.2 uA into the cascode bias
 XR1    vcasn   vcasd   vss   rppd w=0.5u l=58u b=0                                                        ; 30 kOhm, fold nodes at 0.28 V (tt), 0.15 V (ss)
 XMCD   vcasd   vcasd   vss     vss   sg13_lv_nmos w=3.4u l=0.5u  ng=1  as=1.16p ad=1.16p ps=7.48u pd=7.48u ; density of XMCP, so the fold nodes sit at I R
 
@@ -70,33 +76,48 @@ XCBP   capbp   capb    cap_cmim w=8.1u l=8.1u            ; matches XCAP
 XCBN   capbn   capb    cap_cmim w=8.1u l=8.1u            ; matches XCAP
 
 * set A senses while frst is high, set B while it is low
-XMA1   outp    frstd   capap   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 3 kOhm at 0.3 V (ss), 100 fF in 0.3 ns
-XMA2   outn    frstd   capan   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
+XMA1   outp    sensea  capap   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 3 kOhm at 0.3 V (ss), 100 fF in 0.3 ns
+XMA2   outn    sensea  capan   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
 XMA3   cmfb    gatea   capa    vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 8 kOhm at 0.4 V (ss), 100 fF in 1 ns
-XMA4   vcm     frstb   capap   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
-XMA5   vcm     frstb   capan   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
-XMA6   ibias   frstb   capa    vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA3
-XMB1   outp    frstb   capbp   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
-XMB2   outn    frstb   capbn   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
+XMA4   vcm     senseb  capap   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
+XMA5   vcm     senseb  capan   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
+XMA6   ibias   senseb  capa    vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA3
+XMB1   outp    senseb  capbp   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
+XMB2   outn    senseb  capbn   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
 XMB3   cmfb    gateb   capb    vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA3
-XMB4   vcm     frstd   capbp   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
-XMB5   vcm     frstd   capbn   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
-XMB6   ibias   frstd   capb    vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA3
+XMB4   vcm     sensea  capbp   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
+XMB5   vcm     sensea  capbn   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
+XMB6   ibias   sensea  capb    vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA3
 
 * ==============================================================================
-* Phase inverters
+* Phase generator
 * ==============================================================================
-* The cmfb switches have their own inverters, so the ota_loop bench can hold
-* them open without touching the output-side switches.
+* Two non-overlapping phases from frst: a set starts to sense only after its
+* own refresh switches, and the other set's cmfb switch, have opened. The cmfb
+* switches take the delayed phases, which the ota_loop bench holds open.
 
 XMI1N  frstb   frst    vss     vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; input inverter, kit inv_1 size
 XMI1P  frstb   frst    vdd     vdd   sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u ; kit inv_1 size
-XMI2N  frstd   frstb   vss     vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; six 1 um switch gates
-XMI2P  frstd   frstb   vdd     vdd   sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u ; kit inv_1 size
-XMI3N  gatea   frstb   vss     vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; one switch gate
-XMI3P  gatea   frstb   vdd     vdd   sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u ; kit inv_1 size
-XMI4N  gateb   frstd   vss     vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; one switch gate
-XMI4P  gateb   frstd   vdd     vdd   sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u ; kit inv_1 size
+XMI2N  frstt   frstb   vss     vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; one NOR input
+XMI2P  frstt   frstb   vdd     vdd   sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u ; kit inv_1 size
+
+XMN1A  sensea  frstb   vss     vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; frst high and gateb low, five 1 um gates
+XMN1B  sensea  gateb   vss     vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; parallel pull-down
+XMP1A  sensea_m frstb  vdd     vdd   sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.762p ad=0.762p ps=5.16u pd=5.16u ; series pull-up, twice the inverter PMOS
+XMP1B  sensea  gateb   sensea_m vdd  sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.762p ad=0.762p ps=5.16u pd=5.16u ; series pull-up
+XMN2A  senseb  frstt   vss     vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; frst low and gatea low
+XMN2B  senseb  gatea   vss     vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; parallel pull-down
+XMP2A  senseb_m frstt  vdd     vdd   sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.762p ad=0.762p ps=5.16u pd=5.16u ; series pull-up
+XMP2B  senseb  gatea   senseb_m vdd  sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.762p ad=0.762p ps=5.16u pd=5.16u ; series pull-up
+
+XMI3N  sensea_n sensea vss     vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; delay stage
+XMI3P  sensea_n sensea vdd     vdd   sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u ; kit inv_1 size
+XMI4N  gatea   sensea_n vss    vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; one switch gate and a NOR input
+XMI4P  gatea   sensea_n vdd    vdd   sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u ; kit inv_1 size
+XMI5N  senseb_n senseb vss     vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; delay stage
+XMI5P  senseb_n senseb vdd     vdd   sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u ; kit inv_1 size
+XMI6N  gateb   senseb_n vss    vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; one switch gate and a NOR input
+XMI6P  gateb   senseb_n vdd    vdd   sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u ; kit inv_1 size
 
 * ==============================================================================
 * Wire loads
@@ -114,7 +135,7 @@ XW9    vcasn   vss   cparasitic c=10f
 XW10   vload   vss   cparasitic c=5f
 XW11   cmfb    vss   cparasitic c=3f
 XW12   ibias   vss   cparasitic c=10f
-XW13   frstd   vss   cparasitic c=3f
-XW14   frstb   vss   cparasitic c=3f
+XW13   sensea  vss   cparasitic c=3f
+XW14   senseb  vss   cparasitic c=3f
 
 .ends flodex_ota

@@ -89,6 +89,41 @@ def test_overlap_gives_negative_gap():
     assert gaps["fb>trk"] == pytest.approx(-2e-9, abs=0.05e-9)
 
 
+def read_dac_table(rs_stop, dac_moves):
+    return {
+        "time": TIME,
+        "rs": pulses([(130e-9, rs_stop)]),
+        "dp7": pulses([(dac_moves[0], dac_moves[1])]),
+    }
+
+
+def test_gap_to_either_edge_of_a_dac_bit():
+    # dp7 rises at 50 ns, long after nothing, and falls at 155 ns, 15 ns after rs
+    gaps = phase_gaps(read_dac_table(140e-9, (50e-9, 155e-9)), VDD, [("rs", "dp7", "both")])
+    assert gaps["rs>dp7"] == pytest.approx(15e-9, abs=0.05e-9)
+
+
+def test_dac_bit_moving_during_the_read_is_an_overlap():
+    gaps = phase_gaps(read_dac_table(146e-9, (50e-9, 145e-9)), VDD, [("rs", "dp7", "both")])
+    assert gaps["rs>dp7"] == pytest.approx(-1e-9, abs=0.05e-9)
+
+
+def test_dac_bits_count_together_when_one_never_moves():
+    table = read_dac_table(140e-9, (50e-9, 155e-9))
+    for bit in range(6, -1, -1):
+        table[f"dp{bit}"] = np.zeros_like(TIME)
+    table["dp0"] = pulses([(148e-9, 300e-9)])
+    table["dp7"] = np.full_like(TIME, VDD)
+    gaps = phase_gaps(table, VDD, [("rs", "dp", "both")])
+    # edge midpoints: rs falls at 139.95 ns, dp0 rises at 148.05 ns
+    assert gaps["rs>dp"] == pytest.approx(8.1e-9, abs=0.02e-9)
+
+
+def test_unknown_edge_fails():
+    with pytest.raises(ValueError):
+        phase_gaps(gap_table(35e-9, 40e-9), VDD, [("fb", "trk", "rising")])
+
+
 def test_missing_handover_fails():
     with pytest.raises(ValueError):
         phase_gaps(gap_table(35e-9, 40e-9), VDD, [("conv", "fb", "rise")])
