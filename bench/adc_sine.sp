@@ -21,6 +21,10 @@ vinnsrc    vinn_src 0  sin(0.5 {-amplitude/2} {f_tone})
 * Run
 * ==============================================================================
 
+* The deck keeps the configuration's reltol=1e-4. At 3e-4 this run stopped
+* with "timestep too small" at 7.51 us, 0.5 ns into a comparator decision,
+* and again there with itl4=40.
+
 .control
 set num_threads=1
 save code7 code6 code5 code4 code3 code2 code1 code0 valid

@@ -26,13 +26,6 @@
 * 5,719.
 .options method=gear xtrtol=7
 
-* reltol=3e-4 takes 2,120 time points a conversion against 2,830 at 1e-4
-* (three-conversion runs at tt). At 1e-3 (1,540 points) the latch of the
-* comparator bench stayed balanced through its whole 5 ns window at 1 mV,
-* because gear steps of a few hundred ps damp its regeneration, and adc_dc at
-* ff lost 21 decisions in 488; at 3e-4 the bench decides in 0.45 ns at 10 uV.
-.options reltol=3e-4
-
 * ==============================================================================
 * Supplies, clock and reset
 * ==============================================================================

@@ -15,8 +15,8 @@ Flodex residue filter impulse response
 * ==============================================================================
 * Every node starts at 0 V (uic) and the supplies ramp in 100 ns. The phases
 * stay as in reset until tfirst, the start of the first conversion after
-* release. The OTA's own bias starts about 0.5 us into the ramp and vcm
-* comes within 0.5 mV of its final value by 2 us (tt), so the hold lasts 2 us.
+* release. The bias and the OTA are up within 0.5 us of the ramp and vcm
+* settles with 0.2 us, so the hold lasts 0.8 us.
 *
 * The input sits at +0.3 FS and every conversion holds the base code, its
 * own code, except the impulses ta and tb (base + delta) and tc and td
@@ -27,7 +27,7 @@ Flodex residue filter impulse response
 * that the next impulse integrates, and that impulse resets its other C3
 * before reading it. sel is high in ta and tc and low in tb and td.
 .param tconv  = 200n
-.param tfirst = 2000n
+.param tfirst = 800n
 .param ta     = {tfirst + 2*tconv}
 .param tb     = {ta + 3*tconv}
 .param tc     = {ta + 6*tconv}

@@ -20,6 +20,9 @@ vinnsrc    vinn_src 0  sin(0.5 {-amplitude/2} {f_tone})
 * Run
 * ==============================================================================
 
+* adc_dc's tolerance
+.options reltol=3e-4
+
 .control
 set num_threads=1
 save xadc.topp xadc.topn xadc.fb xadc.rs

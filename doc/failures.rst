@@ -167,8 +167,9 @@ impulse, ota_loop) stops at its operating point with "timestep too small"
 (at the vcm node in ota_loop, at vref in the converter decks). The
 switched-capacitor common-mode feedback leaves the OTA's feedback gate with no
 DC path, and the bench-side aid that sets it in impulse and ota_loop does not
-carry the converter decks. This is open: those rows have no value at ss and
-stand in signoff/pending.
+carry the converter decks. The converter and impulse decks now start from a
+supply ramp with uic and rst_n low, so they need no operating point (note 24
+gives what that start then showed).
 
 19. Impulse transients that fail or start off
 =============================================
@@ -177,9 +178,10 @@ In the run of .ci/run at commit f655917, some impulse transients (one parity
 at ff, at ss, and in mismatch samples 2, 4 and 9 at tt) stopped at their
 first time point with "timestep too small", and at tt the nominal run's
 first parity gave g1 = 1.918 and g2 = -0.947 while the second gave 1.988 and
--1.006. A deck that starts each parity from the same operating point, and
-prints no coefficient when any of its transients fails, is open work; the
-coefficient rows stand in signoff/pending.
+-1.006. The deck now fires all four impulses in one transient from a supply
+ramp, with a cleared conversion before each impulse, and prints no
+coefficient when any reading fails. Its two parities then agree within
+0.005 % (signoff sim impulse at tt_1p20V_27C and ss_1p08V_m40C).
 
 20. Full scale short at ff
 ==========================
@@ -201,9 +203,13 @@ both ping-pong parities (1.918 and -0.947, 1.988 and -1.006) gives 78 dB, and
 the same transistor SAR, CDAC, comparator and bootstraps with an ideal
 stand-in filter (scratch run, coefficients near 2.05 and -1.02) gave 66.9 dB.
 The excess therefore comes from the transistor filter in closed loop and not
-from its small-signal coefficients. The cause is not found yet; the next step
-compares vf with 2 Vt(n) - Vt(n-1) conversion by conversion in this run's
-conditions.
+from its small-signal coefficients. The cause was the hand-over at 145 ns:
+one falling edge ended the residue read, opened the reference rails and
+returned the DAC to 0x80, so C1 to C3 caught a code-dependent charge while
+the DAC kicked the top plates (finding R15 in doc/design_review.rst). The
+read now ends on the rising edge at 140 ns and the DAC returns at 155 ns.
+adc_sine then gave 69.57 dB at tt_1p20V_27C (signoff sim adc_sine at
+reltol=1e-4).
 
 22. Comparator held balanced by the time step
 =============================================
@@ -229,3 +235,31 @@ saw vcm 30 to 60 mV low and the +1.0 V input read 251 to 254 at tt: the MSB
 step took the N top plate further below ground, where the off switches
 leak. The divider units are now 3 kOhm (33 uA from vref, 0.2 us), so vcm
 settles within the 400 ns power-up hold.
+
+24. OTA held off after a power-up at ss
+=======================================
+
+Started from a supply ramp, the impulse bench at ss_1p08V_m40C read g1 of
+about 0: the OTA stayed off for 6 us. Its cascode bias took its current from
+vbp, while vbp's own branch runs through the cascode XMBPC whose gate is
+vcasn, so the two rested together at zero current (vbp at vdd, vcasn at 0).
+The cascode branch now has its own mirror from ibias (XMCS, XMCG), and
+impulse at ss reads g1 = 1.983 and g2 = -0.992.
+
+25. Transient operating points of ota_loop at ss
+================================================
+
+In the drive configuration every filter capacitor node is held only by
+switch leakage, and at ss Newton's updates on them stayed above the default
+vntol of 1 uV, so ngspice fell back to a transient operating point, which
+gave a common-mode margin of 44.1 degrees against 50.1 degrees at the true
+DC point. The deck now sets vntol=30u (8 uV was the least that converged),
+and no operating point of the deck goes through the fallback.
+
+26. Timestep too small in adc_sine at reltol=3e-4
+=================================================
+
+At reltol=3e-4 adc_sine stopped with "timestep too small" at 7.51 us, half
+a nanosecond into a comparator decision, and stopped at the same instant
+with itl4=40. adc_dc ran through at 3e-4 at every corner. adc_sine keeps
+reltol=1e-4, where it runs through, at about twice the CPU time.
