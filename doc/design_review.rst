@@ -172,24 +172,31 @@ signoff/pending where they hold a row.
      - Every converter deck and the impulse deck start from a 100 ns
        supply and reference ramp with uic and rst_n low, as at power-up.
        The sequencer runs frst in the cleared conversion, so the
-       switched-capacitor CMFB settles before the first kept code.
+       switched-capacitor CMFB settles before the first kept code. The
+       OTA's cascode bias got its own mirror, because from a power-up it
+       rested at zero current at ss, and ota_loop sets vntol=30u, so its
+       floating filter nodes no longer force a transient operating point.
      - adc_dc, adc_sine, power and impulse at every corner; their logs
-       show the uic start and no transient operating point.
+       show the uic start and no transient operating point; ota_loop's log
+       shows none either.
    * - R17
      - impulse printed g1 = 2 and g2 = -1 when its transients failed, and
        ota_loop printed 180 degrees at ss when every AC run failed.
      - serious
      - Worst-of trackers start empty, and a failed run or measure prints no
        figure.
-     - impulse, ota_loop and sampling decks.
+     - impulse, ota_loop and sampling decks. Scratch copies of each with
+       one run or reading made to fail printed no figure; that check is not
+       yet kept as a test.
    * - R18
      - About 300 whole-converter conversions at 60 CPU-seconds each pass
        CI's 120 minutes on a machine with 2 cores.
      - serious
-     - reltol=1e-3 on the converter decks (chosen against reference runs at
-       1e-4), the overload run merged into adc_dc, a 400 ns power-up hold,
-       a four-conversion power average, one impulse transient, a shorter
-       sampling deck.
+     - reltol=3e-4 on adc_dc and 1e-3 with a 2 ns step limit on impulse,
+       each chosen against a run at 1e-4 (adc_sine keeps 1e-4, see
+       doc/failures.rst notes 22 and 26), the overload run merged into
+       adc_dc, a 400 ns power-up hold, a four-conversion power average, one
+       impulse transient, a 35-conversion sampling deck.
      - README.md, CPU table of the CI run.
    * - R19
      - The impulse bench's first transient read 1.918 and -0.947 while the
