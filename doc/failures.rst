@@ -209,7 +209,9 @@ returned the DAC to 0x80, so C1 to C3 caught a code-dependent charge while
 the DAC kicked the top plates (finding R15 in doc/design_review.rst). The
 read now ends on the rising edge at 140 ns and the DAC returns at 155 ns.
 adc_sine then gave 69.57 dB at tt_1p20V_27C (signoff sim adc_sine at
-reltol=1e-4).
+reltol=1e-4), and make loop-error at tt on commit 567c85d fitted g1 = 1.9845
+and g2 = -0.9895 in closed loop with e(n) of 0.078 LSB rms over 24
+conversions, against 0.28 LSB rms before the change.
 
 22. Comparator held balanced by the time step
 =============================================
@@ -263,3 +265,14 @@ At reltol=3e-4 adc_sine stopped with "timestep too small" at 7.51 us, half
 a nanosecond into a comparator decision, and stopped at the same instant
 with itl4=40. adc_dc ran through at 3e-4 at every corner. adc_sine keeps
 reltol=1e-4, where it runs through, at about twice the CPU time.
+
+27. Timestep too small in adc_dc at ss
+======================================
+
+At ss_1p08V_m40C the adc_dc transient stops with "timestep too small": at
+reltol=1e-3 at 8.15 us, 1.4 ns into a comparator decision, and at reltol=3e-4
+at 10.76 us, 1.3 ns into the bit-1 decision of conversion 51 (CI run of
+commit 6b534da), with the codes up to then in range. adc_dc therefore gives
+no figure at ss, and its rows stand in signoff/pending. Runs of the same deck
+at ss with reltol=1e-4, with 2e-4, and with 3e-4 and rshunt=1e12 were made
+as attempts; their outcome is in signoff/pending.
