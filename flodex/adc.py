@@ -35,10 +35,10 @@ STEP_SETTLE = 2
 PINS = CODE_BITS + ["valid"]
 
 
-def load(run_dir, names):
-    """Columns of adc.txt; nodes inside the converter carry its instance prefix."""
+def load(run_dir, names, file_name="adc.txt"):
+    """Columns of a run's wrdata file; nodes inside the converter carry its instance prefix."""
     columns = {name: name if name in PINS else PREFIX + name for name in names}
-    table = read_table(Path(run_dir) / "adc.txt", ["time"] + list(columns.values()))
+    table = read_table(Path(run_dir) / file_name, ["time"] + list(columns.values()))
     return {name: table[column] for name, column in columns.items()} | {"time": table["time"]}
 
 

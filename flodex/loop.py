@@ -5,13 +5,11 @@
 import argparse
 import os
 import sys
-from pathlib import Path
-
 import numpy as np
 
-from flodex.waveform import crossings, read_table, value_at
+from flodex.adc import load
+from flodex.waveform import crossings, value_at
 
-PREFIX = "xadc."
 SIGNALS = ["topp", "topn", "fb", "rs"]
 
 # Vt is read 0.5 ns before the residue read starts and vf 0.2 ns before the
@@ -64,8 +62,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.run_dir is None or args.vdd is None:
         parser.error("needs --run-dir and --vdd, or SIGNOFF_DIR and SIGNOFF_VDD")
-    table = read_table(Path(args.run_dir) / "loop.txt", ["time"] + [PREFIX + s for s in SIGNALS])
-    table = {name: table[PREFIX + name] for name in SIGNALS} | {"time": table["time"]}
+    table = load(args.run_dir, SIGNALS, "loop.txt")
     vt, vf = readings(table, args.vdd)
     fit = loop_error(vt[DISCARDED:], vf[DISCARDED:])
     print("e_lsb:", " ".join(f"{e / args.lsb_top:+.3f}" for e in fit["error"]))
