@@ -5,6 +5,7 @@
 import argparse
 import os
 import sys
+
 import numpy as np
 
 from flodex.adc import load
