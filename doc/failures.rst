@@ -272,7 +272,14 @@ reltol=1e-4, where it runs through, at about twice the CPU time.
 At ss_1p08V_m40C the adc_dc transient stops with "timestep too small": at
 reltol=1e-3 at 8.15 us, 1.4 ns into a comparator decision, and at reltol=3e-4
 at 10.76 us, 1.3 ns into the bit-1 decision of conversion 51 (CI run of
-commit 6b534da), with the codes up to then in range. adc_dc therefore gives
-no figure at ss, and its rows stand in signoff/pending. Runs of the same deck
-at ss with reltol=1e-4, with 2e-4, and with 3e-4 and rshunt=1e12 were made
-as attempts; their outcome is in signoff/pending.
+commit 6b534da). The 50 codes before that stop read 255 at +1.0 V and 163 to
+171 at +0.3 FS. adc_dc therefore gives
+no figure at ss, and its rows stand in signoff/pending. The same deck at ss
+with reltol=1e-4 (signoff sim, scratch copy) stopped the same way at 6.55 us,
+0.7 ns into the bit-2 decision of conversion 30, so a tighter tolerance does
+not cure it: every stop falls in the comparator's regeneration at ss. The
+deck at ss with reltol=3e-4 and rshunt=1e12 (a 1 TOhm conductance on every
+node) ran through and gave a step error of 0.125 LSB (means 166.33 and
+166.96), codes of 255 at +1.0 V, recovery in 0 conversions, 2.75 ns of
+comparator slack and a 4.84 ns smallest phase gap, so a node that floats
+during the decision is the likely cause; it is open for the corner work.
