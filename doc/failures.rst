@@ -281,5 +281,7 @@ not cure it: every stop falls in the comparator's regeneration at ss. The
 deck at ss with reltol=3e-4 and rshunt=1e12 (a 1 TOhm conductance on every
 node) ran through and gave a step error of 0.125 LSB (means 166.33 and
 166.96), codes of 255 at +1.0 V, recovery in 0 conversions, 2.75 ns of
-comparator slack and a 4.84 ns smallest phase gap, so a node that floats
-during the decision is the likely cause; it is open for the corner work.
+comparator slack and a 4.84 ns smallest phase gap. At reltol=2e-4 without
+rshunt it also ran through (0.083 LSB, 2.81 ns of slack). Neither change has
+been run at tt and ff yet, so the deck is unchanged and the case is open for
+the corner work.
