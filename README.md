@@ -49,7 +49,7 @@ The table gives the locked rows and the design's own rows that have a bench.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Bench, netlist |
 |---|---|---|---|---|---|
-| conversion_tt, SNDR at -1 dBFS, 64 codes | 64 dB min | 69.6 dB (signoff sim adc_sine at reltol 1e-4 on the working tree before the divider and OTA bias changes; the CI run stopped it at its 70-minute limit) | row at tt only | row at tt only | adc_sine, transistors |
+| conversion_tt, SNDR at -1 dBFS, 64 codes | 64 dB min | 69.6 dB (signoff sim adc_sine at reltol 1e-4 on the working tree before the divider and OTA bias changes; the CI run stopped it at its 70-minute limit, now 115) | row at tt only | row at tt only | adc_sine, transistors |
 | conversion, half-LSB step error | 0.25 LSB max | 0.042 LSB (means 166.46, 166.92) | no value, the run stops (note 27) | 0.042 LSB (means 166.38, 166.92) | adc_dc, transistors |
 | supply_power at 5 MS/s (logic not counted) | 2.0 mW max | 0.905 mW | row at tt only | row at tt only | power, transistors |
 | coefficient_2 | 1.96 to 2.04 | 1.9850 | 1.9827 | 1.9775 | impulse, schematic core |
@@ -118,7 +118,7 @@ above: every run is one ngspice thread, and eight ran at a time on the
 
 | Bench | Runs in signoff run | Conversions a run | Minutes a run |
 |---|---|---|---|
-| adc_sine | 1 (tt) | 69 and a 400 ns hold, reltol 1e-4 | more than 70 (stopped by that run's limit, now 110) |
+| adc_sine | 1 (tt) | 69 and a 400 ns hold, reltol 1e-4 | more than 70 (stopped by that run's limit, now 115) |
 | adc_dc | 3 | 59 and a 400 ns hold, reltol 3e-4 | 48.7 (tt), 53.0 (ff), stopped at 41.4 (ss) |
 | power | 1 (tt) | 8 and a 400 ns hold, reltol 1e-4 | 10.0 |
 | impulse | 16 (3 corners, 10 samples, 3 of the planted fault) | 12 and a 0.8 us hold, filter core and CDAC | 2.2 to 2.8 |
