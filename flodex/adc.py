@@ -9,13 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-from flodex.converter import CODE_BITS, HANDOVERS, codes_at_valid, comparator_slack, phase_gaps
+from flodex.converter import CODE_BITS, DAC_BITS, HANDOVERS, codes_at_valid, comparator_slack, phase_gaps
 from flodex.spectrum import sndr_db
 from flodex.waveform import read_table
 
 PREFIX = "xadc."
 PHASES = ["rst_top", "fb", "trk_buf", "conv", "frst", "rs", "int"]
-DAC_BITS = [f"dp{bit}" for bit in range(7, -1, -1)]
 
 # Record lengths, in codes after the cleared conversion
 DISCARDED = 4

@@ -7,6 +7,7 @@ import numpy as np
 from flodex.waveform import crossings, value_at
 
 CODE_BITS = [f"code{bit}" for bit in range(7, -1, -1)]
+DAC_BITS = [f"dp{bit}" for bit in range(7, -1, -1)]
 
 # Hand-overs that move charge: the first phase must have fallen before the
 # second one rises (break before make), or, for bottom-plate sampling, before
@@ -27,7 +28,7 @@ HANDOVERS = [
 
 # A bit that keeps its level through a record has no edge of its own, so the
 # DAC bits are judged together.
-GROUPS = {"dp": [f"dp{bit}" for bit in range(7, -1, -1)]}
+GROUPS = {"dp": DAC_BITS}
 
 EDGES = {"rise": [True], "fall": [False], "both": [True, False]}
 
