@@ -8,7 +8,7 @@ CONFIG  := signoff/flodex.toml
 RTL     := rtl/flodex_sar.sv rtl/flodex_cosim.sv
 COSIM   := build/cosim/flodex_cosim.so
 
-.PHONY: all cosim tables deps convert loop-error test signoff clean
+.PHONY: all cosim tables deps convert loop-error cost test signoff clean
 
 all: cosim tables
 
@@ -49,6 +49,16 @@ convert: cosim
 # of the adc_sine tone; its configuration stays outside signoff/, out of CI.
 loop-error: cosim
 	signoff sim diagnostics/loop.toml loop_error --corner $(CORNER)
+
+# CPU time per conversion of a two-conversion deck at reltol 1e-4 and 3e-4,
+# at each corner, for the budget table of the README; outside CI.
+COST_CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
+
+cost: cosim
+	for corner in $(COST_CORNERS); do \
+	  signoff sim diagnostics/cost.toml cost --corner $$corner --out build/signoff/cost_$$corner || exit 1; \
+	done
+
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

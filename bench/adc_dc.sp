@@ -34,7 +34,10 @@ vinnsrc    vinn_src 0  pwl(0 {0.5-x_over/2} {t_return} {0.5-x_over/2} {t_return+
 * comparator bench stayed balanced through its whole 5 ns window at 1 mV,
 * because gear steps of a few hundred ps damp its regeneration, and adc_dc at
 * ff lost 21 decisions in 488; at 3e-4 the bench decides in 0.45 ns at 10 uV.
-.options reltol=3e-4
+* rshunt puts 1 TOhm from every node to ground. Without it the run stopped at
+* ss with "timestep too small" inside a comparator decision; at tt and ff the
+* codes are those of the run without it but for one code in 48.
+.options reltol=3e-4 rshunt=1e12
 
 * Conversions 0 to 58, the last code valid at 12.195 us
 .control

@@ -282,6 +282,11 @@ deck at ss with reltol=3e-4 and rshunt=1e12 (a 1 TOhm conductance on every
 node) ran through and gave a step error of 0.125 LSB (means 166.33 and
 166.96), codes of 255 at +1.0 V, recovery in 0 conversions, 2.75 ns of
 comparator slack and a 4.84 ns smallest phase gap. At reltol=2e-4 without
-rshunt it also ran through (0.083 LSB, 2.81 ns of slack). Neither change has
-been run at tt and ff yet, so the deck is unchanged and the case is open for
-the corner work.
+rshunt it also ran through (0.083 LSB, 2.81 ns of slack).
+
+The deck now sets rshunt=1e12 at reltol=3e-4. Runs of it at all three corners
+(signoff sim on the tree of commit cfa21a8 with that option) gave 0.083 LSB at
+tt (means 166.46 and 166.88), 0.125 LSB at ss (166.33 and 166.96) and
+0.042 LSB at ff (166.38 and 166.92), recovery in 0 conversions and a phase gap
+of 4.84 ns or more everywhere. At ff every code equals that of the run without
+rshunt, and at tt one code of the 24 at the upper level moved by one.
