@@ -263,8 +263,14 @@ and no operating point of the deck goes through the fallback.
 
 At reltol=3e-4 adc_sine stopped with "timestep too small" at 7.51 us, half
 a nanosecond into a comparator decision, and stopped at the same instant
-with itl4=40. adc_dc ran through at 3e-4 at every corner. adc_sine keeps
-reltol=1e-4, where it runs through, at about twice the CPU time.
+with itl4=40. adc_sine keeps reltol=1e-4, where it runs through: 70.9 dB
+(signoff sim at tt on the design of commit 83903be, 73 minutes).
+
+With rshunt=1e12, which lets adc_dc run through at ss (note 27), adc_sine at
+3e-4 also ran through, in 52 minutes, but gave 67.0 dB (signoff sim at tt on
+commit cfa21a8). That is 3.9 dB below the run at 1e-4, far outside the 0.5 dB
+allowed to a looser tolerance, so the integration error at 3e-4 is itself
+near -67 dBFS in band and the deck stays at 1e-4.
 
 27. Timestep too small in adc_dc at ss
 ======================================

@@ -49,8 +49,8 @@ The table gives the locked rows and the design's own rows that have a bench.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Bench, netlist |
 |---|---|---|---|---|---|
-| conversion_tt, SNDR at -1 dBFS, 64 codes | 64 dB min | 69.6 dB (signoff sim adc_sine at reltol 1e-4 on the working tree before the divider and OTA bias changes; the CI run stopped it at its 70-minute limit, now 115) | row at tt only | row at tt only | adc_sine, transistors |
-| conversion, half-LSB step error | 0.25 LSB max | 0.042 LSB (means 166.46, 166.92) | no value, the run stops (note 27) | 0.042 LSB (means 166.38, 166.92) | adc_dc, transistors |
+| conversion_tt, SNDR at -1 dBFS, 64 codes | 64 dB min | 70.9 dB (signoff sim adc_sine at tt on the design of commit 83903be, reltol 1e-4, 73 minutes) | row at tt only | row at tt only | adc_sine, transistors |
+| conversion, half-LSB step error | 0.25 LSB max | 0.083 LSB (means 166.46, 166.88) | 0.125 LSB (means 166.33, 166.96) | 0.042 LSB (means 166.38, 166.92) | adc_dc, transistors (a) |
 | supply_power at 5 MS/s (logic not counted) | 2.0 mW max | 0.905 mW | row at tt only | row at tt only | power, transistors |
 | coefficient_2 | 1.96 to 2.04 | 1.9850 | 1.9827 | 1.9775 | impulse, schematic core |
 | coefficient_minus1 | -1.02 to -0.98 | -0.9938 | -0.9918 | -0.9957 | impulse, schematic core |
@@ -61,24 +61,26 @@ The table gives the locked rows and the design's own rows that have a bench.
 | ota_dm_stability | 60 deg min | 66.8 deg | 69.3 deg | 62.3 deg | ota_loop, schematic |
 | ota_cm_stability | 45 deg min | 49.1 deg | 50.3 deg | 48.2 deg | ota_loop, schematic |
 | bias_startup | 5 us max | 0.96 us | 1.02 us | 0.96 us | startup, schematic |
-| comparator_slack (own) | 0 ns min | 4.09 ns | no value | 4.46 ns | adc_dc, transistors |
-| phase_gap (own) | 4 ns min | 4.90 ns | no value | 4.92 ns | adc_dc, transistors |
-| overload_recovery (own) | 2 conversions max | 0 (codes 254 and 255 at +1.0 V) | no value | 0 (codes 249 and 250 at +1.0 V) | adc_dc, transistors |
+| comparator_slack (own) | 0 ns min | 4.09 ns | 2.75 ns | 4.46 ns | adc_dc, transistors (a) |
+| phase_gap (own) | 4 ns min | 4.90 ns | 4.84 ns | 4.92 ns | adc_dc, transistors (a) |
+| overload_recovery (own) | 2 conversions max | 0 (code 254 at +1.0 V) | 0 (code 255 at +1.0 V) | 0 (code 249 at +1.0 V) | adc_dc, transistors (a) |
 | device_stress (own), held 1 ns | vdd max | 1.2009 V, missed | 1.0810 V, missed | 1.3207 V, missed | sampling, schematic |
 
+(a) signoff sim adc_dc at each corner with the committed deck of commit
+647cf54 (reltol 3e-4, rshunt 1e12) on the design of commit cfa21a8, the same
+circuits as the CI run.
+
 The converter on transistors meets conversion_tt at tt_1p20V_27C and resolves
-half an LSB at tt and ff. Its 64-code spectrum rose from 53.6 dB to the figure
-above once the residue read ended at 140 ns, 5 ns before the reference rails
-open and 15 ns before the DAC returns (doc/failures.rst note 21). make
+half an LSB at every corner. Its 64-code spectrum rose from 53.6 dB to the
+figure above once the residue read ended at 140 ns, 5 ns before the reference
+rails open and 15 ns before the DAC returns (doc/failures.rst note 21). make
 loop-error at tt on commit 567c85d fitted g1 = 1.9845 and g2 = -0.9895 in
 closed loop, with a loop error e(n) of 0.078 LSB rms over 24 conversions.
 Every filter coefficient meets its row at every corner and in all ten
 mismatch samples, and the two ping-pong parities agree within 0.005 %.
-At ss_1p08V_m40C the adc_dc transient stops with timestep too small inside a
-comparator decision (doc/failures.rst note 27), so its rows have no value
-there and stand in signoff/pending. device_stress misses by about 1 mV held for 1 ns at every corner
-(note 16). A full-scale input reads 249 to 250 at ff and 254 to 255 at tt
-instead of 255, through leakage of the off top-plate switches (note 20).
+device_stress misses by about 1 mV held for 1 ns at every corner (note 16).
+A full-scale input reads 249 at ff and 254 at tt instead of 255, through
+leakage of the off top-plate switches (note 20); this is still open.
 
 The power bench also reports 0.067 mW drawn from the reference (33 uA of it
 in the vcm divider) and 0.4 uW from the input sources at tt. Its mean code
@@ -110,16 +112,18 @@ logic and the sizing tables, and runs the project's own tests:
 CI (.ci/run) installs what it uses, runs `make all` and `make test`, then
 `signoff run signoff/flodex.toml` whole, and prints signoff/pending.
 `make loop-error` runs a 28-conversion converter deck outside CI and prints
-the closed-loop filter error e(n) = vf(n) - g1 Vt(n) - g2 Vt(n-1).
+the closed-loop filter error e(n) = vf(n) - g1 Vt(n) - g2 Vt(n-1), and
+`make cost` the CPU time of one conversion at each corner.
 
 The table gives each bench's runs and the time of each run in the CI run
-above: every run is one ngspice thread, and eight ran at a time on the
-8-core machine of the run, so wall time equals CPU time.
+above (commit 6b534da): every run is one ngspice thread, and eight ran at a
+time on the 8-core machine of the run, so wall time equals CPU time. Rows
+marked (b) come from later signoff sim runs, named below the table.
 
 | Bench | Runs in signoff run | Conversions a run | Minutes a run |
 |---|---|---|---|
-| adc_sine | 1 (tt) | 69 and a 400 ns hold, reltol 1e-4 | more than 70 (stopped by that run's limit, now 115) |
-| adc_dc | 3 | 59 and a 400 ns hold, reltol 3e-4 | 48.7 (tt), 53.0 (ff), stopped at 41.4 (ss) |
+| adc_sine | 1 (tt) | 69 and a 400 ns hold, reltol 1e-4 | 73 (b) |
+| adc_dc | 3 | 59 and a 400 ns hold, reltol 3e-4 | 48.7 (tt), 53.0 (ff); 40 to 41 at each corner with rshunt (b) |
 | power | 1 (tt) | 8 and a 400 ns hold, reltol 1e-4 | 10.0 |
 | impulse | 16 (3 corners, 10 samples, 3 of the planted fault) | 12 and a 0.8 us hold, filter core and CDAC | 2.2 to 2.8 |
 | sampling | 3 | 35, input network and CDAC | 3.6 to 3.9 |
@@ -127,11 +131,36 @@ above: every run is one ngspice thread, and eight ran at a time on the
 | comparator | 3 | 90 ns | 0.1 |
 | startup | 3 | 20 us ramp of the bias cell | 0.03 |
 
-The CI run took 74 minutes of wall time and 277 CPU-minutes. That misses the
-budget of the plan, 200 CPU-minutes for the whole signoff run and 40 minutes
-a run, and stands in signoff/pending as cpu_budget. The whole converter holds about 420 MOS devices and takes about
-2,830 time points a conversion at reltol 1e-4 and 2,120 at 3e-4, half of
-them on the clock edges of the idle slots.
+(b) adc_sine: signoff sim at tt on the design of commit 83903be, with few
+other runs on the machine. adc_dc: signoff sim of the deck of commit 647cf54
+at the three corners, five converter runs and two block runs at a time.
+
+`make cost` runs a two-conversion deck (bench/cost.sp, diagnostics/cost.toml)
+at each corner and prints the CPU seconds of one conversion at the two deck
+tolerances. The table gives its figures from one run on commit 647cf54 with
+eight other simulations on the 8-core machine.
+
+| Corner | CPU s a conversion, reltol 1e-4 | CPU s a conversion, reltol 3e-4 |
+|---|---|---|
+| tt_1p20V_27C | 67.3 | 53.4 |
+| ss_1p08V_m40C | 38.1 | 35.1 |
+| ff_1p32V_85C | 47.5 | 53.3 |
+
+The budget of the plan is 200 CPU-minutes for the whole signoff run and 40
+minutes a run. The locked records miss it. adc_sine needs 64 kept codes, the
+cleared conversion, four discarded ones and the power-up hold, about 71
+conversions at reltol 1e-4: 45 minutes even at the lowest cost above, and 73
+measured at tt. adc_dc needs 2 x 24 codes, the overload opening and its
+recovery window, 61 conversions a corner, 36 to 54 minutes at the costs
+above. With the impulse, sampling and power runs the whole signoff run comes
+to about 280 CPU-minutes, and the trial CI above took 74 minutes of wall time
+and 277 CPU-minutes. A looser tolerance is not a way out: adc_sine at 3e-4
+gave 67.0 dB against 70.9 dB at 1e-4 (doc/failures.rst note 26). The miss
+stands in signoff/pending as cpu_budget, and adc_sine and adc_dc keep limits
+of 115 and 75 minutes a run. The whole converter holds about 420 MOS devices
+and takes about 2,830 time points a conversion at reltol 1e-4 and 2,120 at
+3e-4. About a quarter of them fall on the clock edges of the idle slots, 30
+points an edge, where each source corner restarts the step control.
 
 ## 4. Layout of the repository
 
@@ -143,6 +172,6 @@ them on the clock edges of the idle slots.
 | flodex/ | measurement scripts of the benches (spectra, codes, slack, phase gaps, loop error) |
 | scripts/ | sizing tables from ngspice sweeps (build/tables, not committed) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| diagnostics/ | configurations of runs kept out of CI (make loop-error) |
+| diagnostics/ | configurations of runs kept out of CI (make loop-error, make cost) |
 | tests/ | tests of the measurement scripts, planted faults under tests/faults |
 | doc/ | port note, design review, design failures |
