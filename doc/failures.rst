@@ -272,6 +272,13 @@ commit cfa21a8). That is 3.9 dB below the run at 1e-4, far outside the 0.5 dB
 allowed to a looser tolerance, so the integration error at 3e-4 is itself
 near -67 dBFS in band and the deck stays at 1e-4.
 
+A step limit of 2 ns in place of 0.5 ns at 1e-4 (tran 2n) took 188,000 time
+points against 198,000 and 55 minutes, and gave 68.2 dB (signoff sim at tt on
+commit cfa21a8). So the 0.5 ns limit holds the figure, and the spread of these
+three runs says that the integration error at 1e-4 is not far below the
+converter's own in-band error. A reference at a tighter tolerance has not
+been run.
+
 27. Timestep too small in adc_dc at ss
 ======================================
 
