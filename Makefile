@@ -59,6 +59,28 @@ cost: cosim
 	  signoff sim diagnostics/cost.toml cost --corner $$corner --out build/signoff/cost_$$corner || exit 1; \
 	done
 
+# Each block's shortest bench at the supply, temperature and RC crossings of
+# diagnostics/crossings.toml, one run at a time, outside CI. Every run goes
+# ahead after a miss, and the target fails at the end if any run failed.
+CROSSINGS        := ss_1p08V_m40C ss_1p32V_m40C ff_1p08V_85C ss_rcbcs_1p20V_27C ff_rcwcs_1p20V_27C
+CROSSING_BENCHES := comparator startup ota_loop sampling impulse
+
+.PHONY: crossings
+crossings:
+	@mkdir -p build/signoff/crossings; \
+	failed=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    out=build/signoff/crossings/$$bench.$$corner; \
+	    samples=; [ $$bench = impulse ] && samples="--samples 0"; \
+	    echo "== $$bench at $$corner"; \
+	    /usr/bin/time -f "cpu_s = %U user + %S system" -o $$out.cpu \
+	      signoff sim diagnostics/crossings.toml $$bench --corner $$corner -j 1 --out $$out $$samples \
+	      || failed=1; \
+	    cat $$out.cpu; \
+	  done; \
+	done; \
+	exit $$failed
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -185,9 +185,9 @@ signoff/pending where they hold a row.
      - serious
      - Worst-of trackers start empty, and a failed run or measure prints no
        figure.
-     - impulse, ota_loop and sampling decks. Scratch copies of each with
-       one run or reading made to fail printed no figure; that check is not
-       yet kept as a test.
+     - impulse, ota_loop and sampling decks; tests/test_failed_runs.py
+       runs patched copies of each with one run or reading made to fail
+       and checks that no figure is printed.
    * - R18
      - About 300 whole-converter conversions at 60 CPU-seconds each pass
        CI's 120 minutes on a machine with 2 cores.
@@ -196,8 +196,9 @@ signoff/pending where they hold a row.
        each chosen against a run at 1e-4 (adc_sine keeps 1e-4, see
        doc/failures.rst notes 22 and 26), the overload run merged into
        adc_dc, a 400 ns power-up hold, a four-conversion power average, one
-       impulse transient, a 35-conversion sampling deck.
-     - README.md, CPU table of the CI run.
+       impulse transient, a 35-conversion sampling deck. adc_sine stays at
+       1e-4, because 3e-4 moved it by 3.9 dB (note 26).
+     - README.md, CPU table; make cost for the CPU of one conversion.
    * - R19
      - The impulse bench's first transient read 1.918 and -0.947 while the
        second parity read 1.987 and -1.006.
@@ -228,7 +229,10 @@ signoff/pending where they hold a row.
    * - R24
      - The CPU budget was out of reach with the first levers.
      - serious
-     - As R18, with the budget table of runs and conversions in README.md.
+     - As R18, with the budget table of runs, conversions and the CPU a
+       conversion of a two-conversion deck (make cost) in README.md. The
+       locked records still take about 280 CPU-minutes and adc_sine more
+       than 40 minutes a run, which stands in signoff/pending.
      - README.md against the CI run.
    * - R25
      - Capacitor values read from the netlist text carry no mismatch.

@@ -47,6 +47,7 @@ def kit():
     ngspice = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     assert (ngspice / "models" / "cornerMOSlv.lib").is_file(), f"no ihp-sg13g2 models under {pdk}"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert shutil.which("patch"), "patch is not on PATH"
     return ngspice
 
 
