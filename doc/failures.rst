@@ -151,6 +151,18 @@ a slower pulse only moved the excess to another node, and a longer delay
 chain failed its operating point at ss and opened the gate late. This stays
 open in signoff/pending.
 
+Waveforms of the sampling deck at tt (conversion 5, a copy of the deck that
+signoff wrote, commit cfa21a8) place the excess at tt on XMp: pgate dips below
+vss while gp sits at vdd. The bottom plate falls to -19.5 mV while XM8
+charges the gate through XMbs, pgate follows it through XM11, and the falling
+edge of pk then pushes pgate about 10 mV below the plate, from where the weak
+XM10 lets it recover in about 2 ns. With pgate mended, the delay stage XMi7
+would still read 1.20048 V at each hold start, a figure close to what
+reltol=1e-4 resolves on 1.2 V, and not yet run at a tighter tolerance. A wider
+XMbs, a longer XMkn1 and XMkn2, a larger XCpg or a wider XM8 are the sizing
+changes that follow from this; none has been simulated, so no third attempt
+is recorded yet.
+
 17. Stress pairs written by hand
 ================================
 
