@@ -113,7 +113,9 @@ CI (.ci/run) installs what it uses, runs `make all` and `make test`, then
 `signoff run signoff/flodex.toml` whole, and prints signoff/pending.
 `make loop-error` runs a 28-conversion converter deck outside CI and prints
 the closed-loop filter error e(n) = vf(n) - g1 Vt(n) - g2 Vt(n-1), and
-`make cost` the CPU time of one conversion at each corner.
+`make cost` the CPU time of one conversion at each corner. `make crossings`
+runs each block's shortest bench at the supply, temperature and RC crossings
+that signoff does not judge; doc/crossings.rst holds its figures.
 
 The table gives each bench's runs and the time of each run in the CI run
 above (commit 6b534da): every run is one ngspice thread, and eight ran at a
@@ -172,6 +174,6 @@ points an edge, where each source corner restarts the step control.
 | flodex/ | measurement scripts of the benches (spectra, codes, slack, phase gaps, loop error) |
 | scripts/ | sizing tables from ngspice sweeps (build/tables, not committed) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| diagnostics/ | configurations of runs kept out of CI (make loop-error, make cost) |
+| diagnostics/ | configurations of runs kept out of CI (make loop-error, make cost, make crossings) |
 | tests/ | tests of the measurement scripts, planted faults under tests/faults |
-| doc/ | port note, design review, design failures |
+| doc/ | port note, design review, design failures, crossings |
