@@ -27,7 +27,7 @@ set num_threads=1
 save code7 code6 code5 code4 code3 code2 code1 code0 valid
 foreach tolerance 1e-4 3e-4
   option reltol=$tolerance
-  echo "tolerance = $tolerance"
+  echo "cost run at reltol $tolerance"
   tran 0.5n 650n uic
   rusage time
   tran 0.5n 1050n uic

@@ -9,33 +9,31 @@ import sys
 from pathlib import Path
 
 CONVERSIONS = 2
-TOLERANCE = re.compile(r"^tolerance = (\S+)\s*$")
+TOLERANCE = re.compile(r"^cost run at reltol (\S+)\s*$")
 TOTAL = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
 
 
 def per_conversion(log_text):
     """CPU seconds per conversion at each tolerance, from cumulative analysis times."""
-    order = []
     totals = {}
     current = None
     for line in log_text.splitlines():
         if match := TOLERANCE.match(line):
             current = match.group(1)
-            order.append(current)
             totals[current] = []
         elif match := TOTAL.match(line):
             if current is None:
                 raise ValueError("analysis time before any tolerance")
             totals[current].append(float(match.group(1)))
 
-    if not order:
+    if not totals:
         raise ValueError("no tolerance in the log")
     result = {}
     previous = 0.0
-    for tolerance in order:
-        if len(totals[tolerance]) != 2:
-            raise ValueError(f"reltol {tolerance}: {len(totals[tolerance])} analysis times, need 2")
-        short, long = totals[tolerance]
+    for tolerance, times in totals.items():
+        if len(times) != 2:
+            raise ValueError(f"reltol {tolerance}: {len(times)} analysis times, need 2")
+        short, long = times
         if not previous <= short <= long:
             raise ValueError(f"reltol {tolerance}: analysis times not cumulative")
         result[tolerance] = ((long - short) - (short - previous)) / CONVERSIONS

@@ -10,7 +10,7 @@ from flodex.cost import per_conversion
 def log(*groups):
     lines = ["Circuit: cost"]
     for tolerance, totals in groups:
-        lines.append(f"tolerance = {tolerance}")
+        lines.append(f"cost run at reltol {tolerance}")
         for total in totals:
             lines += ["Doing analysis at TEMP = 27.000000", f"Total analysis time (seconds) = {total}"]
     return "\n".join(lines) + "\n"
@@ -47,4 +47,4 @@ def test_no_tolerance_fails():
 
 def test_garbled_time_fails():
     with pytest.raises(ValueError):
-        per_conversion("tolerance = 1e-4\nTotal analysis time (seconds) = 1.2.3\n")
+        per_conversion("cost run at reltol 1e-4\nTotal analysis time (seconds) = 1.2.3\n")
