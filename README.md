@@ -38,8 +38,8 @@ from that 65 nm design are in doc/port_note.rst.
 ## 2. Results
 
 Every figure below comes from one run of `.ci/run` (which runs `signoff run
-signoff/flodex.toml`) on a clean clone of commit 6b534da, at the corner of
-its column, unless the row says otherwise. All netlists are schematics with
+signoff/flodex.toml`) on a clean clone of commit 5120d72 with an empty HOME,
+at the corner of its column. All netlists are schematics with
 junction areas and wire loads; nothing is extracted from layout yet. The
 logic runs in d_cosim and draws no supply current. Every whole-converter and
 impulse deck starts from a 100 ns supply ramp with uic, holds the converter
@@ -49,8 +49,8 @@ The table gives the locked rows and the design's own rows that have a bench.
 
 | Row | Limit | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_85C | Bench, netlist |
 |---|---|---|---|---|---|
-| conversion_tt, SNDR at -1 dBFS, 64 codes | 64 dB min | 70.9 dB (signoff sim adc_sine at tt on the design of commit 83903be, reltol 1e-4, 73 minutes) | row at tt only | row at tt only | adc_sine, transistors |
-| conversion, half-LSB step error | 0.25 LSB max | 0.083 LSB (means 166.46, 166.88) | 0.125 LSB (means 166.33, 166.96) | 0.042 LSB (means 166.38, 166.92) | adc_dc, transistors (a) |
+| conversion_tt, SNDR at -1 dBFS, 64 codes | 64 dB min | 70.9 dB | row at tt only | row at tt only | adc_sine, transistors |
+| conversion, half-LSB step error | 0.25 LSB max | 0.083 LSB (means 166.46, 166.88) | 0.125 LSB (means 166.33, 166.96) | 0.042 LSB (means 166.38, 166.92) | adc_dc, transistors |
 | supply_power at 5 MS/s (logic not counted) | 2.0 mW max | 0.905 mW | row at tt only | row at tt only | power, transistors |
 | coefficient_2 | 1.96 to 2.04 | 1.9850 | 1.9827 | 1.9775 | impulse, schematic core |
 | coefficient_minus1 | -1.02 to -0.98 | -0.9938 | -0.9918 | -0.9957 | impulse, schematic core |
@@ -61,14 +61,10 @@ The table gives the locked rows and the design's own rows that have a bench.
 | ota_dm_stability | 60 deg min | 66.8 deg | 69.3 deg | 62.3 deg | ota_loop, schematic |
 | ota_cm_stability | 45 deg min | 49.1 deg | 50.3 deg | 48.2 deg | ota_loop, schematic |
 | bias_startup | 5 us max | 0.96 us | 1.02 us | 0.96 us | startup, schematic |
-| comparator_slack (own) | 0 ns min | 4.09 ns | 2.75 ns | 4.46 ns | adc_dc, transistors (a) |
-| phase_gap (own) | 4 ns min | 4.90 ns | 4.84 ns | 4.92 ns | adc_dc, transistors (a) |
-| overload_recovery (own) | 2 conversions max | 0 (code 254 at +1.0 V) | 0 (code 255 at +1.0 V) | 0 (code 249 at +1.0 V) | adc_dc, transistors (a) |
+| comparator_slack (own) | 0 ns min | 4.09 ns | 2.75 ns | 4.46 ns | adc_dc, transistors |
+| phase_gap (own) | 4 ns min | 4.90 ns | 4.84 ns | 4.92 ns | adc_dc, transistors |
+| overload_recovery (own) | 2 conversions max | 0 (code 254 at +1.0 V) | 0 (code 255 at +1.0 V) | 0 (code 249 at +1.0 V) | adc_dc, transistors |
 | device_stress (own), held 1 ns | vdd max | 1.2009 V, missed | 1.0810 V, missed | 1.3207 V, missed | sampling, schematic |
-
-(a) signoff sim adc_dc at each corner with the committed deck of commit
-647cf54 (reltol 3e-4, rshunt 1e12) on the design of commit cfa21a8, the same
-circuits as the CI run.
 
 The converter on transistors meets conversion_tt at tt_1p20V_27C and resolves
 half an LSB at every corner. Its 64-code spectrum rose from 53.6 dB to the
@@ -118,24 +114,19 @@ runs each block's shortest bench at the supply, temperature and RC crossings
 that signoff does not judge; doc/crossings.rst holds its figures.
 
 The table gives each bench's runs and the time of each run in the CI run
-above (commit 6b534da): every run is one ngspice thread, and eight ran at a
-time on the 8-core machine of the run, so wall time equals CPU time. Rows
-marked (b) come from later signoff sim runs, named below the table.
+above (commit 5120d72): every run is one ngspice thread, and at most eight
+ran at a time on the 8-core machine of the run, so wall time equals CPU time.
 
 | Bench | Runs in signoff run | Conversions a run | Minutes a run |
 |---|---|---|---|
-| adc_sine | 1 (tt) | 69 and a 400 ns hold, reltol 1e-4 | 73 (b) |
-| adc_dc | 3 | 59 and a 400 ns hold, reltol 3e-4 | 48.7 (tt), 53.0 (ff); 40 to 41 at each corner with rshunt (b) |
-| power | 1 (tt) | 8 and a 400 ns hold, reltol 1e-4 | 10.0 |
-| impulse | 16 (3 corners, 10 samples, 3 of the planted fault) | 12 and a 0.8 us hold, filter core and CDAC | 2.2 to 2.8 |
-| sampling | 3 | 35, input network and CDAC | 3.6 to 3.9 |
+| adc_sine | 1 (tt) | 69 and a 400 ns hold, reltol 1e-4 | 78.8 |
+| adc_dc | 3 | 59 and a 400 ns hold, reltol 3e-4, rshunt 1e12 | 53.3 (tt), 51.9 (ss), 56.5 (ff) |
+| power | 1 (tt) | 8 and a 400 ns hold, reltol 1e-4 | 9.9 |
+| impulse | 16 (3 corners, 10 samples, 3 of the planted fault) | 12 and a 0.8 us hold, filter core and CDAC | 2.0 to 3.1 |
+| sampling | 3 | 35, input network and CDAC | 4.2 to 4.5 |
 | ota_loop | 3 | AC, twelve runs | 0.1 to 0.5 |
 | comparator | 3 | 90 ns | 0.1 |
-| startup | 3 | 20 us ramp of the bias cell | 0.03 |
-
-(b) adc_sine: signoff sim at tt on the design of commit 83903be, with few
-other runs on the machine. adc_dc: signoff sim of the deck of commit 647cf54
-at the three corners, five converter runs and two block runs at a time.
+| startup | 3 | 20 us ramp of the bias cell | 0.1 or less |
 
 `make cost` runs a two-conversion deck (bench/cost.sp, diagnostics/cost.toml)
 at each corner and prints the CPU seconds of one conversion at the two deck
@@ -151,12 +142,11 @@ eight other simulations on the 8-core machine.
 The budget of the plan is 200 CPU-minutes for the whole signoff run and 40
 minutes a run. The locked records miss it. adc_sine needs 64 kept codes, the
 cleared conversion, four discarded ones and the power-up hold, about 71
-conversions at reltol 1e-4: 45 minutes even at the lowest cost above, and 73
-measured at tt. adc_dc needs 2 x 24 codes, the overload opening and its
-recovery window, 61 conversions a corner, 36 to 54 minutes at the costs
-above. With the impulse, sampling and power runs the whole signoff run comes
-to about 280 CPU-minutes, and the trial CI above took 74 minutes of wall time
-and 277 CPU-minutes. A looser tolerance is not a way out: adc_sine at 3e-4
+conversions at reltol 1e-4: 45 minutes even at the lowest cost above, and
+78.8 in the CI run. adc_dc needs 2 x 24 codes, the overload opening and its
+recovery window, 61 conversions a corner, 52 to 57 minutes in the CI run.
+The whole signoff run of that CI run took 306 CPU-minutes and 82 minutes of
+wall time (79 of them set by adc_sine). A looser tolerance is not a way out: adc_sine at 3e-4
 gave 67.0 dB against 70.9 dB at 1e-4 (doc/failures.rst note 26). The miss
 stands in signoff/pending as cpu_budget, and adc_sine and adc_dc keep limits
 of 115 and 75 minutes a run. The whole converter holds about 420 MOS devices
