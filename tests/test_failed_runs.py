@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from scripts.gmid_tables import TableError, kit_paths
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
@@ -29,26 +31,22 @@ HEADER = """\
 .param vref=1.0
 """
 
-SPICEINIT = """\
+# Settings that signoff adds to the kit's .spiceinit
+SETTINGS = """\
 set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
-osdi {osdi}/mosvar.osdi
-osdi {osdi}/psp103.osdi
-osdi {osdi}/psp103_nqs.osdi
-osdi {osdi}/r3_cmc.osdi
 """
 
 
 def kit():
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set"
-    ngspice = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    assert (ngspice / "models" / "cornerMOSlv.lib").is_file(), f"no ihp-sg13g2 models under {pdk}"
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    try:
+        models, spiceinit = kit_paths()
+    except TableError as error:
+        pytest.fail(str(error))
     assert shutil.which("patch"), "patch is not on PATH"
-    return ngspice
+    return models.parent, spiceinit
 
 
 def project_copy(folder, patches=()):
@@ -65,15 +63,16 @@ def project_copy(folder, patches=()):
 
 
 def run_ngspice(folder, deck_text, name):
-    ngspice = kit()
+    models, spiceinit = kit()
     title, body = deck_text.split("\n", 1)
-    header = HEADER.format(models=ngspice / "models")
+    header = HEADER.format(models=models)
     run_dir = folder / "bench"
-    (run_dir / ".spiceinit").write_text(SPICEINIT.format(osdi=ngspice / "osdi"))
+    (run_dir / ".spiceinit").write_text(spiceinit.read_text() + SETTINGS)
     deck = run_dir / f"{name}.run.sp"
     deck.write_text(f"{title}\n{header}{body}")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True,
-                            text=True, timeout=600)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=environment,
+                            capture_output=True, text=True, timeout=600)
     return result.stdout + result.stderr
 
 
