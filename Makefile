@@ -7,10 +7,15 @@ CORNER  ?= tt_1p20V_27C
 CONFIG  := signoff/flodex.toml
 RTL     := rtl/flodex_sar.sv rtl/flodex_cosim.sv
 COSIM   := build/cosim/flodex_cosim.so
+GDS     := build/gds/flodex_filter.gds
+PNG     := doc/flodex_filter_layout.png
 
-.PHONY: all cosim tables deps convert loop-error cost test signoff clean
+# KLayout's Python writes the kit's PCells and the picture.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-all: cosim tables
+.PHONY: all cosim tables layout deps convert loop-error cost test signoff clean
+
+all: cosim tables layout
 
 # ==============================================================================
 # Logic for d_cosim
@@ -36,6 +41,18 @@ build/tables/.done: scripts/gmid_tables.py scripts/comparator_table.py spice/flo
 	$(PYTHON) scripts/gmid_tables.py --out build/tables
 	$(PYTHON) scripts/comparator_table.py --out build/tables
 	touch $@
+
+# ==============================================================================
+# Filter core layout
+# ==============================================================================
+
+$(GDS): layout/flodex_filter.py layout/pcell.py spice/flodex_filter.spice spice/flodex_ota.spice
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) layout/flodex_filter.py --out $@
+
+$(PNG): $(GDS) layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $(GDS) $@ 900
+
+layout: $(GDS) $(PNG)
 
 # ==============================================================================
 # Runs

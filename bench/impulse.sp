@@ -220,7 +220,7 @@ rp0    p0s      dp0      50
 
 .control
 set num_threads=1
-save v(topp) v(topn) @n.xfilt.xmfbp.nsg13_lv_nmos[gds]
+save v(topp) v(topn)
 tran 0.5n $&tend 0 2n uic
 let vt = v(topp) - v(topn)
 
@@ -252,12 +252,6 @@ foreach imp a b c d
     let bad = bad + 1
   end
 end
-
-* feedback-drive switch at the end of the drive in the cleared conversion
-* before ta, top plate near vcm
-let ron = 1/@n.xfilt.xmfbp.nsg13_lv_nmos[gds]
-let tread = ta - tconv + 34n
-meas tran ron_fb_ohm find ron at=$&tread
 
 * +delta minus -delta at each parity, sel low in tb and td, high in ta and tc
 if bad = 0

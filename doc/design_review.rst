@@ -185,9 +185,11 @@ signoff/pending where they hold a row.
      - serious
      - Worst-of trackers start empty, and a failed run or measure prints no
        figure.
-     - impulse, ota_loop and sampling decks; tests/test_failed_runs.py
-       runs patched copies of each with one run or reading made to fail
-       and checks that no figure is printed.
+     - impulse and sampling decks and the ota_loop command;
+       tests/test_failed_runs.py runs patched copies of the decks with one
+       run or reading made to fail, tests/test_ota_loop.py runs ota_loop on
+       a core that fails in integration, and each checks that no figure is
+       printed.
    * - R18
      - About 300 whole-converter conversions at 60 CPU-seconds each pass
        CI's 120 minutes on a machine with 2 cores.
@@ -208,23 +210,32 @@ signoff/pending where they hold a row.
    * - R20
      - The common-mode loop has no margin over 45 degrees at ss and tt.
      - moderate
-     - Open for the corner work.
+     - The CMFB holds a third of the first-stage load and senses through
+       50 fF: 54.4 degrees or more at the corners and crossings
+       (doc/failures.rst note 28).
      - ota_loop at every corner.
    * - R21
      - ota_loop builds its own copy of the filter network.
      - moderate
-     - Open for the corner work.
+     - ota_loop is a command (flodex/ota_loop.py) that takes flodex_filter
+       from the configuration, schematic or extracted, and cuts the loops
+       at the gates on sump, sumn and cmfb.
      - ota_loop.
    * - R22
      - At ff a full-scale input reads 251 to 254, through weak-inversion
        leakage of the off top-plate switches.
      - minor
-     - Open for the corner work.
+     - Open. The filter's feedback-drive and read switches lose about 4 LSB
+       at ff. A gate drive below ground, tried on scratch copies of the CDAC
+       and the filter, gave 255 at every corner but stalled one tt overload
+       run, so it is not in the design yet (failure notes 20, 29 and 30).
      - adc_dc at ff prints clipped_code.
    * - R23
      - device_stress misses by about 1 mV held for 1 ns.
      - minor
-     - Kept as a row; open.
+     - Kept as a row. Three attempts are recorded, the best at 0.6 mV over
+       vdd, with the analysis that finds the row out of reach as written
+       (failure note 16).
      - sampling.
    * - R24
      - The CPU budget was out of reach with the first levers.

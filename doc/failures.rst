@@ -160,8 +160,94 @@ XM10 lets it recover in about 2 ns. With pgate mended, the delay stage XMi7
 would still read 1.20048 V at each hold start, a figure close to what
 reltol=1e-4 resolves on 1.2 V, and not yet run at a tighter tolerance. A wider
 XMbs, a longer XMkn1 and XMkn2, a larger XCpg or a wider XM8 are the sizing
-changes that follow from this; none has been simulated, so no third attempt
-is recorded yet.
+changes that follow from this; the third attempt below simulated them.
+
+The third attempt changed one device at a time from the bootstrap of commit
+e981194 and ran the sampling deck at tt (``signoff sim signoff/flodex.toml
+sampling --corner tt_1p20V_27C``). The table gives the held stress and the
+pair that sets it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - max_stress_v (V)
+     - Pair
+   * - none
+     - 1.20091
+     - xbn.gp, xbn.pgate
+   * - XMbs 12 um, 4 fingers
+     - 1.20269
+     - xbn.gp, xbn.pgate
+   * - XMkn1 and XMkn2 L 2 um
+     - 1.20230
+     - xbn.q2, vss
+   * - XCpg 20 fF (3.65 um)
+     - 1.20120
+     - xbn.gp, xbn.pgate
+   * - XM8 8 um, 4 fingers
+     - 1.20047
+     - xbn.gp, xbn.pgate
+   * - XM8 12 um, 6 fingers
+     - 1.20052
+     - xbn.gp, xbn.pgate
+   * - XM8 8 um and XMbs 12 um
+     - 1.20287
+     - xbp.pgate, vdd
+   * - XM8 8 um and XCpg 20 fF
+     - 1.20091
+     - xbn.gp, xbn.pgate
+   * - XM8 8 um and XMkn1, XMkn2 L 2 um
+     - 1.20228
+     - xbn.q2, vss
+
+XM8 of 8 um is kept. It charges the gate sooner, so bot is back within 2 mV
+of ground 0.5 ns into the track (13 mV before), but the falling edge of pk
+still pushes pgate about 12 mV below bot while XMbs lets go. At the other
+corners it read 1.08072 V (xbn.a1 against xbn.a2) and 1.32061 V (xbp.a2
+against xbp.a3). With the scratch top-reset drive of note 20 in the CDAC as
+well, ``signoff sim signoff/flodex.toml sampling`` gave the figures below,
+the best of the three attempts. spice/flodex_cdac.spice does not hold that
+drive (note 20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - max_stress_v (V)
+     - Pair
+     - sampling_sfdr (dB)
+   * - tt_1p20V_27C
+     - 1.20063
+     - xbn.gp, xbn.pgate
+     - 106.6
+   * - ss_1p08V_m40C
+     - 1.08072
+     - xbn.a1, xbn.a2
+     - 98.6
+   * - ff_1p32V_85C
+     - 1.32061
+     - xbn.a2, xbn.a3
+     - 109.7
+
+The row is out of reach as written. Its bound is exactly vdd, so every pair
+must stay inside the rails through every 1 ns window, and the deck runs at
+reltol=1e-4, which resolves about 0.12 mV on 1.2 V. A copy of the tt deck
+with XM8 at 8 um and the CDAC of e981194, run at reltol=1e-5, read 1.20046 V
+for the pgate pair against 1.20047 V at 1e-4, so that excess is physical.
+The same copy read the delay-stage output a7 at 1.20014 V at 1e-4 and at
+1.20000 V at 1e-5, so excesses near 0.1 mV are not resolved by the deck. At
+1e-5, 54 of the 218 pairs still exceed vdd for 1 ns, all but the two pgate
+pairs by less than 0.1 mV. Any node that a transistor holds at a rail moves
+past it while a slow edge couples in. A kit NAND whose output is held high
+by a 1 um PMOS, with 5 fF of load, reads 0.08, 0.42 and 0.23 mV above vdd
+held for 1 ns when its other input ramps in 2, 4 or 8 ns, the same at reltol
+1e-4, 1e-5 and 1e-6 (scratch deck at tt). The bootstrap needs its slow edges
+(notes 11 and 15), and every sizing change of the second and third attempts
+moved the excess to another node instead of removing it. The best excess is
+0.6 mV at tt, 0.7 mV at ss and 0.6 mV at ff, under 0.06 % of vdd and far
+below the 2.0 V BVDSS of the thin-oxide devices. The rows stay in
+signoff/pending with these figures.
 
 17. Stress pairs written by hand
 ================================
@@ -202,8 +288,137 @@ In the overload run at ff_1p32V_85C, +1.0 V in gave codes of 251 to 254
 instead of 255, while tt gave 255. At 85 C the off NMOS switches on the top
 plates conduct in weak inversion when the MSB step takes a plate below
 ground, and the 16 um feedback-drive switches add to the top-reset leakage
-that the charge budget of 0.05 LSB allowed for. This is open for the corner
-work.
+that the charge budget of 0.05 LSB allowed for.
+
+A scratch overload deck measured the leakage. It holds +1.0 V through five
+conversions after the cleared one, with a 0 V source in series with every
+switch on the top plates, and uses the filter and OTA of commit e981194. It
+ran with signoff sim on a scratch configuration that takes copies of the
+cells, changed as each table says, as their schematics. Each
+figure below is the charge that a switch passes into the P top plate from 45
+to 128 ns of the fifth conversion, less the same charge at ss_1p08V_m40C,
+where nothing leaks and about -2 fC of capacitive displacement remains. One
+LSB is 2 Cu Vref, 40 fC, so the budget is 2 fC. At ff the P plate dips to
+-0.22 V, not -0.15 V, because the input switches' turn-off at 40 ns first
+lowers both top plates by about 0.12 V. The table gives the share of each
+switch in the design of e981194 (codes 249 and 250).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Cell
+     - W / L (um)
+     - Charge at ff (fC)
+     - LSB
+   * - XMFBP
+     - flodex_filter
+     - 16 / 0.25
+     - 111.0
+     - 2.78
+   * - XMRTP
+     - flodex_filter
+     - 4 / 0.25
+     - 28.1
+     - 0.70
+   * - XMATP, XMBTP
+     - flodex_filter
+     - 2 / 0.25
+     - 11.9 and 7.2
+     - 0.30 and 0.18
+   * - XMtp
+     - flodex_cdac
+     - 1 / 0.13
+     - 0.9
+     - 0.02
+   * - all
+     -
+     -
+     - 159
+     - 3.98
+
+At tt the same switches pass 20 fC (0.50 LSB), and the codes alternate
+between 254 and 255. The N plate stays above 0.2 V and passes under 0.5 fC.
+
+A longer channel does not help (note 29), so the fix takes the gates of the
+off switches below ground. A scratch copy of the CDAC pulled rsti down by a
+PMOS to about one threshold and kicked it about 3 ns later through a 15 fF capacitor,
+to -0.21 V at ff, -0.09 V at tt and +0.03 V at ss, where nothing leaks. Only
+PMOS drains touch rsti, and its pull-up is cascoded, so no gate, drain or
+source pair sees more than vdd, while two PMOS drains sit up to 1.5 V below
+their wells at ff. XMtp then passed no charge beyond the ss
+displacement, the coefficients stayed at g1 = 1.9851 and g2 = -0.9937 against
+1.9850 and -0.9938 (signoff sim impulse at tt, scratch configuration with
+the filter of e981194), and sampling_sfdr at ff rises from 90.9 dB to
+109.7 dB, because the top-reset leakage no longer reached the held top plate.
+This copy is not in spice/flodex_cdac.spice, because of the stall at tt
+described at the end of this note.
+
+The filter's switches remain, and the codes at ff stay at 249 and 250. The
+table gives what scratch copies of flodex_filter.spice gave in the overload
+deck at ff. Rows marked e981194 ran with the CDAC of that commit, whose XMtp
+adds about 1.3 fC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter change
+     - rsti
+     - Codes at ff
+     - Charge (fC)
+     - LSB
+   * - none
+     - kicked
+     - 249 250 250 250 250
+     - 159
+     - 3.98
+   * - L 0.13 um for XMFBP (20 um), XMRT (5 um), XMAT and XMBT (2.5 um)
+     - e981194
+     - 253 254 254 254 254
+     - 61
+     - 1.52
+   * - as above with XMFBP at 10 um
+     - e981194
+     - 254 255 254 255 255
+     - 33
+     - 0.83
+   * - ideal -0.3 V on fb_on, read_late, a_late and b_late
+     - ideal -0.3 V
+     - 255 255 255 255 255
+     - 0.1
+     - 0.003
+   * - fb_on kicked below ground as rsti
+     - e981194
+     - 253 252 252 252 253
+     - 73
+     - 1.83
+   * - fb_on kicked, XMRT, XMAT and XMBT at L 0.13 um
+     - kicked
+     - 255 255 255 255 255
+     - 17
+     - 0.43
+   * - fb_on, read_late, a_late and b_late kicked
+     - kicked
+     - 242 247 255 255 255
+     - 0.5
+     - 0.012
+
+The sixth row, with the kicked fb_on and short read switches, also gave 255 in
+every conversion at tt and ss, with 0.6 fC at tt, and g1 = 1.9874 and
+g2 = -0.9950 (impulse at tt). The kicked fb_on sits at -0.31 V through the
+whole conversion at ff and XMFBP then passes nothing. Only the last row meets
+the budget, and only after each read switch has been read once (note 30).
+Until the filter takes one of these, full scale at ff stays short by up to
+6 LSB and this note stays open.
+
+The overload deck with that CDAC copy (filter of e981194) stopped
+at tt with "timestep too small" at 110.5 ns of the fourth conversion, inside
+a comparator decision as in note 27. The same deck with the CDAC of e981194
+ran through (254 255 254 255 254), as did the run with the kicked fb_on and
+short read switches (255 in every conversion). A copy of the deck with the
+input of adc_dc, which returns to +0.3 FS 80 ns into the fourth conversion,
+ran through at tt with the CDAC copy (codes 254 255 254 255 165 168). The
+whole adc_dc has not been run on it.
 
 21. Whole-converter SNDR of 53.6 dB at tt
 =========================================
@@ -315,3 +530,147 @@ tt (means 166.46 and 166.88), 0.125 LSB at ss (166.33 and 166.96) and
 0.042 LSB at ff (166.38 and 166.92), recovery in 0 conversions and a phase gap
 of 4.84 ns or more everywhere. At ff every code equals that of the run without
 rshunt, and at tt one code of the 24 at the upper level moved by one.
+
+28. Common-mode margin below 50 degrees in the drive configuration
+==================================================================
+
+The common-mode loop had its least margin in the feedback-drive
+configuration: 46.7 degrees at ss_rcbcs_1p20V_27C and 47.1 at ff_1p08V_85C
+(doc/crossings.rst). ota_loop now cuts the loop at the XMQ gate of the
+filter core's own netlist and keeps the 8 kOhm cmfb switch of the sensing
+set in the loop, and it reads 45.2 and 46.0 degrees there on the old sizes.
+The CMFB held half of the first-stage load (XMLP, 14 uA) through 100 fF
+sense capacitors against the 42 fF gate of XMQ, so the loop crossed at 36 to
+43 MHz, where the vload node and the sense switch add about 40 degrees of lag
+to the first-stage pole.
+
+Seen at the XMQ gate, the common-mode loop starts near 180 degrees. The
+summing nodes carry the output common mode back into the input pair, through
+CF while driving and through XMFR in reset, and the tail, which follows its
+input, moves the fold currents the same way: a positive loop with a gain of
+about 15 at tt, which the CMFB overrides. With the summing nodes held at vcm
+by 1 uF in a scratch copy of the drive deck at tt, the CMFB loop alone read
+52 dB and 51.2 degrees on the old sizes, about 3 degrees more than in place.
+A tail of twice the length (XMT 96u/1u) made the margin worse (37.5 degrees
+in drive at ss_rcbcs_1p20V_27C, scratch run of ``python3 -m
+flodex.ota_loop``), so the tail's output resistance is not the lever.
+
+The CMFB now holds a third of the load: XMLP and XMFP are both 12u (10 and
+20 uA at tt), and the sense capacitors are 50 fF. The common-mode crossing
+falls to 23 to 27 MHz in drive, and vload carries less gate. The wire loads
+of the OTA were removed at the same time. A quarter of the load (XMLP 9u,
+XMFP 13.5u) gave 56 to 61 degrees in drive in the same scratch runs, but the
+reset operating point then failed at tt_1p20V_27C and ss_rcbcs_1p20V_27C and
+ended in the transient fallback, so a third was kept.
+
+The table gives the worse configuration of each loop before and after the
+change, from ``signoff sim signoff/flodex.toml ota_loop --corner NAME`` (the
+three locked corners) and ``signoff sim diagnostics/crossings.toml ota_loop
+--corner NAME`` (the crossings), both with ``--schematic``, on a filter core
+without wire loads and with 5.93u capacitor units. The before columns run the
+OTA netlist of commit e981194 through the same bench. The ss_1p08V_m40C
+crossing is the locked slow corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - DM before (deg)
+     - DM after (deg)
+     - CM before (deg)
+     - CM after (deg)
+   * - tt_1p20V_27C
+     - 67.3
+     - 69.4
+     - 48.2
+     - 57.1
+   * - ss_1p08V_m40C
+     - 69.4
+     - 70.2
+     - 47.3
+     - 56.3
+   * - ff_1p32V_85C
+     - 62.8
+     - 64.9
+     - 47.5
+     - 57.1
+   * - ss_1p32V_m40C
+     - 69.5
+     - 70.4
+     - 50.5
+     - 59.5
+   * - ff_1p08V_85C
+     - 62.5
+     - 64.5
+     - 46.0
+     - 54.4
+   * - ss_rcbcs_1p20V_27C
+     - 64.3
+     - 66.3
+     - 45.2
+     - 54.6
+   * - ff_rcwcs_1p20V_27C
+     - 70.0
+     - 71.4
+     - 50.7
+     - 59.2
+
+The worst common-mode figure is in drive at every corner, and the worst
+differential one is in reset or drive, never in integration. The coefficients do not move: impulse at
+tt_1p20V_27C with ``--samples 0 --schematic`` on the same filter core reads
+g1 = 2.0041 and g2 = -1.0037 before and g1 = 2.0042 and g2 = -1.0035 after.
+
+29. A longer switch leaks more
+==============================
+
+A longer channel was the first fix considered for the top-plate leakage of
+note 20, but the off current of the kit's NMOS rises with length up to about
+0.5 um. The table gives operating points of a 4 um sg13_lv_nmos from
+scratch ngspice decks, with its gate at 0 V, its source at -0.15 V and its
+drain at 0.3 V for the leakage (ff, 85 C), and at 0.3 V with the gate at vdd
+for the on-resistance (ss, -40 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - Leakage at ff (uA)
+     - On-resistance at ss (Ohm)
+   * - 0.13
+     - 0.27
+     - 615
+   * - 0.25
+     - 1.57
+     - 496
+   * - 0.5
+     - 2.52
+     - 664
+   * - 1
+     - 2.14
+     - 1099
+   * - 2
+     - 1.43
+     - 1981
+
+The product of leakage and on-resistance is lowest at 0.13 um, 4.7 times
+below 0.25 um, so a switch on a top plate is drawn at the minimum length and
+widened for its on-resistance. Length alone cannot reach the budget: the
+filter's switches at 0.13 um still leak 33 to 61 fC a conversion (note 20).
+
+30. Kicked read-switch gates start at one threshold
+===================================================
+
+In a scratch copy of the filter whose read_late, a_late and b_late drivers
+were built like the rsti drive of note 20, the first two overload
+conversions at ff read 242 and 247. A PMOS pull-down leaves such a gate at
+about one threshold (0.06 to 0.19 V at ff) until its first kick, and the kick
+follows the end of the first read, so after power-up the read switches
+conducted in weak inversion. Between reads each gate also rises by about
+40 mV a conversion through the off devices of its driver, so a long run of
+clipped conversions, which skip the read, would bring the leakage back. The drive of
+fb_on and rsti does not have this flaw, because fb and rst_top pulse in
+every conversion. A refresh of the read-switch gates must fall outside the
+time from the read of a C3 to the end of its integration, when a weakly
+conducting switch would drain the held charge, so it needs its own timing.
+This is open, together with note 20.

@@ -104,7 +104,7 @@ XMcas  gate  vdd   pdn   vss   sg13_lv_nmos w=4u    l=0.13u ng=2 as=1.36p  ad=0.
 XCb    top   bot   cap_cmim w=19.2u l=19.2u                                ; 0.55 pF, four times the 0.14 pF on the gate, so the boost is 0.8 vdd
 XMbs   bot   b9    vss   vss   sg13_lv_nmos w=6u    l=0.13u ng=2 as=2.04p  ad=1.14p  ps=13.36u pd=6.76u  ; the gate charge dips bot for under 0.5 ns (scratch run)
 XMt    vdd   gate  top   top   sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; recharges top within the 110 ns hold, well in body
-XM8    gate  pgate top   top   sg13_lv_pmos w=4u    l=0.13u ng=2 as=1.36p  ad=0.76p  ps=9.36u  pd=4.76u  ; the gate trails top by under 0.1 V as bot falls (bench run)
+XM8    gate  pgate top   top   sg13_lv_pmos w=8u    l=0.13u ng=4 as=2.12p  ad=1.52p  ps=14.12u pd=9.52u  ; charges the gate sooner, so bot and pgate are back near ground before pk falls
 XM9    vin   gate  bot   vss   sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; lifts bot from XMbs's release within 1 ns at 0.05 V in; XMbs outpulls it 40 to 1
 XM10   pgate gate  bot   vss   sg13_lv_nmos w=0.15u l=0.5u  ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u  ; weak, holds pgate at bot yet gives way to XMp
 XM11   pgate pk    bot   vss   sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; pulls pgate down in 0.1 ns against XMq

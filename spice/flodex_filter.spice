@@ -11,20 +11,25 @@
 * read, at vcm while integrating) and a summing-side plate. C1 and C2 go to
 * their own summing node, C3A and C3B to the opposite one, which gives the
 * inverting weight. The bottom plate of each cmim (MINUS) is on the top side,
-* where its parasitic only loads the CDAC.
+* where its parasitic stays off the summing nodes. It still shares the
+* residue read and lowers s. With 6.07u units the drawn plates and their
+* joins took g1 from 1.976 on the schematic to 1.957 extracted (filter_core,
+* tt), so the capacitors are 9 and 7 units of 5.85u. The extracted core then
+* gives g1 1.978 and g2 -0.986 at ff, the worst corner (impulse), against
+* 2.004 and -1.004 on this schematic at tt.
 
 xota   sumn    sump    outp    outn    vcm     ibias   rst_on  vdd     vss     flodex_ota
 
-XC1P   c12sp   c12tp   cap_cmim w=18.21u l=18.21u        ; 0.5 pF
-XC2P   c12sp   c12tp   cap_cmim w=18.21u l=18.21u        ; 0.5 pF, switched with C1
-XC1N   c12sn   c12tn   cap_cmim w=18.21u l=18.21u        ; 0.5 pF
-XC2N   c12sn   c12tn   cap_cmim w=18.21u l=18.21u        ; 0.5 pF
-XC3AP  c3asp   c3atp   cap_cmim w=18.21u l=18.21u        ; 0.5 pF, read while sel is low
-XC3AN  c3asn   c3atn   cap_cmim w=18.21u l=18.21u        ; 0.5 pF
-XC3BP  c3bsp   c3btp   cap_cmim w=18.21u l=18.21u        ; 0.5 pF, read while sel is high
-XC3BN  c3bsn   c3btn   cap_cmim w=18.21u l=18.21u        ; 0.5 pF
-XCFP   sump    outp    cap_cmim w=16.01u l=16.01u        ; 0.387 pF, s 0.77 and the corner spread centred (impulse)
-XCFN   sumn    outn    cap_cmim w=16.01u l=16.01u        ; matches XCFP
+XC1P   c12sp   c12tp   cap_cmim w=17.55u l=17.55u        ; 0.47 pF
+XC2P   c12sp   c12tp   cap_cmim w=17.55u l=17.55u        ; 0.47 pF, switched with C1
+XC1N   c12sn   c12tn   cap_cmim w=17.55u l=17.55u        ; 0.47 pF
+XC2N   c12sn   c12tn   cap_cmim w=17.55u l=17.55u        ; 0.47 pF
+XC3AP  c3asp   c3atp   cap_cmim w=17.55u l=17.55u        ; 0.47 pF, read while sel is low
+XC3AN  c3asn   c3atn   cap_cmim w=17.55u l=17.55u        ; 0.47 pF
+XC3BP  c3bsp   c3btp   cap_cmim w=17.55u l=17.55u        ; 0.47 pF, read while sel is high
+XC3BN  c3bsn   c3btn   cap_cmim w=17.55u l=17.55u        ; 0.47 pF
+XCFP   sump    outp    cap_cmim w=15.48u l=15.48u        ; 0.36 pF, 7 units of the 5.85u array, 18 to 7 against C1 and C2
+XCFN   sumn    outn    cap_cmim w=15.48u l=15.48u        ; matches XCFP
 
 * ==============================================================================
 * Feedback drive and reset
@@ -162,28 +167,5 @@ XMH7N  b_d     b_read  vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p a
 XMH7P  b_d     b_read  vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
 XMH8N  b_late  b_d     vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 4 um of switch gate
 XMH8P  b_late  b_d     vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
-
-* ==============================================================================
-* Wire loads
-* ==============================================================================
-
-XW1    sump    vss   cparasitic c=5f
-XW2    sumn    vss   cparasitic c=5f
-XW3    outp    vss   cparasitic c=10f
-XW4    outn    vss   cparasitic c=10f
-XW5    topp    vss   cparasitic c=15f
-XW6    topn    vss   cparasitic c=15f
-XW7    vcm     vss   cparasitic c=20f
-XW8    c12tp   vss   cparasitic c=3f
-XW9    c12tn   vss   cparasitic c=3f
-XW10   c3atp   vss   cparasitic c=3f
-XW11   c3atn   vss   cparasitic c=3f
-XW12   c3btp   vss   cparasitic c=3f
-XW13   c3btn   vss   cparasitic c=3f
-XW14   rst_on  vss   cparasitic c=5f
-XW15   int_on  vss   cparasitic c=5f
-XW16   fb_on   vss   cparasitic c=5f
-XW17   sel_p   vss   cparasitic c=3f
-XW18   sel_n   vss   cparasitic c=3f
 
 .ends flodex_filter

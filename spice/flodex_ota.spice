@@ -9,7 +9,7 @@
 * ==============================================================================
 * The NMOS mirrors sit at the fold-node Vds behind cascodes, so the sinks, the
 * PMOS bias branch and the CMFB control device share one ratio error. The
-* output common mode then lands 4 mV (ss) to 12 mV (ff) below vcm.
+* output common mode then lands 2 mV (ss) to 16 mV (ff) below vcm.
 
 XMB    ibias   ibias   vss     vss   sg13_lv_nmos w=10u  l=1u    ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u ; 20 uA diode, gm/ID 14 at L 1u (gmid_nmos tt)
 XMBP   vbpx    ibias   vss     vss   sg13_lv_nmos w=10u  l=1u    ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u ; copy of XMB for the PMOS bias, 18.5 uA
@@ -38,10 +38,10 @@ XMSP   foldp   ibias   vss     vss   sg13_lv_nmos w=35u  l=1u    ng=7  as=7.4p  
 XMSN   foldn   ibias   vss     vss   sg13_lv_nmos w=35u  l=1u    ng=7  as=7.4p  ad=7.4p  ps=43u   pd=43u   ; matches XMSP
 XMCP   firstp  vcasn   foldp   vss   sg13_lv_nmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u ; gm/ID 16 at L 0.5u, 28 uA (gmid_nmos tt)
 XMCN   firstn  vcasn   foldn   vss   sg13_lv_nmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u ; matches XMCP
-XMLP   firstp  vload   vdd     vdd   sg13_lv_pmos w=18u  l=0.5u  ng=3  as=4.32p ad=4.32p ps=25.4u pd=25.4u ; CMFB half of the load, 14 uA, gm/ID 16 (gmid_pmos tt)
-XMLN   firstn  vload   vdd     vdd   sg13_lv_pmos w=18u  l=0.5u  ng=3  as=4.32p ad=4.32p ps=25.4u pd=25.4u ; matches XMLP
-XMFP   firstp  vbp     vdd     vdd   sg13_lv_pmos w=9u   l=0.5u  ng=1  as=3.06p ad=3.06p ps=18.7u pd=18.7u ; fixed half of the load, halves the CM loop gain
-XMFN   firstn  vbp     vdd     vdd   sg13_lv_pmos w=9u   l=0.5u  ng=1  as=3.06p ad=3.06p ps=18.7u pd=18.7u ; matches XMFP
+XMLP   firstp  vload   vdd     vdd   sg13_lv_pmos w=12u  l=0.5u  ng=2  as=4.08p ad=2.28p ps=25.4u pd=12.8u ; CMFB third of the load, 10 uA, CM margin 54 deg at ff_1p08V_85C (ota_loop)
+XMLN   firstn  vload   vdd     vdd   sg13_lv_pmos w=12u  l=0.5u  ng=2  as=4.08p ad=2.28p ps=25.4u pd=12.8u ; matches XMLP
+XMFP   firstp  vbp     vdd     vdd   sg13_lv_pmos w=12u  l=0.5u  ng=2  as=4.08p ad=2.28p ps=25.4u pd=12.8u ; fixed two thirds of the load, 20 uA, CM loop gain down 3.5 dB
+XMFN   firstn  vbp     vdd     vdd   sg13_lv_pmos w=12u  l=0.5u  ng=2  as=4.08p ad=2.28p ps=25.4u pd=12.8u ; matches XMFP
 
 * ==============================================================================
 * Output stage and compensation
@@ -68,17 +68,17 @@ XCCN   zn      outn    cap_cmim w=17.3u l=17.3u          ; matches XCCP
 
 XMQ    vloadx  cmfb    vss     vss   sg13_lv_nmos w=7.4u l=1u    ng=1  as=2.52p ad=2.52p ps=15.5u pd=15.5u ; XMB density at the fold Vds, 14 uA at cmfb = ibias
 XMQC   vload   vcasn   vloadx  vss   sg13_lv_nmos w=4.6u l=0.5u  ng=1  as=1.56p ad=1.56p ps=9.88u pd=9.88u ; density of XMCP
-XMQD   vload   vload   vdd     vdd   sg13_lv_pmos w=18u  l=0.5u  ng=3  as=4.32p ad=4.32p ps=25.4u pd=25.4u ; 1:1 with XMLP, pole at 150 MHz (hand calculation)
+XMQD   vload   vload   vdd     vdd   sg13_lv_pmos w=18u  l=0.5u  ng=3  as=4.32p ad=4.32p ps=25.4u pd=25.4u ; 3:2 to XMLP, pole near 190 MHz (150 MHz hand calculation, scaled by the gate width on vload)
 
-XCAP   capap   capa    cap_cmim w=8.1u l=8.1u            ; 100 fF, twice the XMQ gate
-XCAN   capan   capa    cap_cmim w=8.1u l=8.1u            ; matches XCAP
-XCBP   capbp   capb    cap_cmim w=8.1u l=8.1u            ; matches XCAP
-XCBN   capbn   capb    cap_cmim w=8.1u l=8.1u            ; matches XCAP
+XCAP   capap   capa    cap_cmim w=5.7u l=5.7u            ; 50 fF, 1.2 x the XMQ gate (42 fF at tt), less CM gain and output load
+XCAN   capan   capa    cap_cmim w=5.7u l=5.7u            ; matches XCAP
+XCBP   capbp   capb    cap_cmim w=5.7u l=5.7u            ; matches XCAP
+XCBN   capbn   capb    cap_cmim w=5.7u l=5.7u            ; matches XCAP
 
 * set A senses while frst is high, set B while it is low
-XMA1   outp    sensea  capap   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 3 kOhm at 0.3 V (ss), 100 fF in 0.3 ns
+XMA1   outp    sensea  capap   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 3 kOhm at 0.3 V (ss), 50 fF in 0.15 ns
 XMA2   outn    sensea  capan   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
-XMA3   cmfb    gatea   capa    vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 8 kOhm at 0.4 V (ss), 100 fF in 1 ns
+XMA3   cmfb    gatea   capa    vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 8 kOhm at 0.4 V (ss), 50 fF in 0.4 ns
 XMA4   vcm     senseb  capap   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
 XMA5   vcm     senseb  capan   vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA1
 XMA6   ibias   senseb  capa    vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XMA3
@@ -94,7 +94,7 @@ XMB6   ibias   sensea  capb    vss   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p 
 * ==============================================================================
 * Two non-overlapping phases from frst: a set starts to sense only after its
 * own refresh switches, and the other set's cmfb switch, have opened. The cmfb
-* switches take the delayed phases, which the ota_loop bench holds open.
+* switches take the delayed phases.
 
 XMI1N  frstb   frst    vss     vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; input inverter, kit inv_1 size
 XMI1P  frstb   frst    vdd     vdd   sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u ; kit inv_1 size
@@ -118,24 +118,5 @@ XMI5N  senseb_n senseb vss     vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p
 XMI5P  senseb_n senseb vdd     vdd   sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u ; kit inv_1 size
 XMI6N  gateb   senseb_n vss    vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u ; one switch gate and a NOR input
 XMI6P  gateb   senseb_n vdd    vdd   sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u ; kit inv_1 size
-
-* ==============================================================================
-* Wire loads
-* ==============================================================================
-
-XW1    outp    vss   cparasitic c=10f
-XW2    outn    vss   cparasitic c=10f
-XW3    firstp  vss   cparasitic c=5f
-XW4    firstn  vss   cparasitic c=5f
-XW5    foldp   vss   cparasitic c=5f
-XW6    foldn   vss   cparasitic c=5f
-XW7    tail    vss   cparasitic c=5f
-XW8    vbp     vss   cparasitic c=10f
-XW9    vcasn   vss   cparasitic c=10f
-XW10   vload   vss   cparasitic c=5f
-XW11   cmfb    vss   cparasitic c=3f
-XW12   ibias   vss   cparasitic c=10f
-XW13   sensea  vss   cparasitic c=3f
-XW14   senseb  vss   cparasitic c=3f
 
 .ends flodex_ota

@@ -86,25 +86,6 @@ def figures(output):
 
 
 # ==============================================================================
-# ota_loop
-# ==============================================================================
-
-def test_ota_loop_failed_configuration_prints_no_worst(tmp_path):
-    folder = project_copy(tmp_path, ["ota_loop_integration_unmeasured.patch"])
-    output = run_ngspice(folder, (folder / "bench/ota_loop.sp").read_text(), "ota_loop")
-    printed = figures(output)
-
-    # the other configurations and the common-mode loop still print
-    assert "dm_phase_margin_reset_deg" in printed, output[-3000:]
-    assert "dm_phase_margin_drive_deg" in printed
-    assert "cm_phase_margin_deg" in printed
-    assert "error: differential runs of the integration configuration failed" in output
-
-    assert "dm_phase_margin_integration_deg" not in printed
-    assert "dm_phase_margin_deg" not in printed
-
-
-# ==============================================================================
 # impulse
 # ==============================================================================
 # The converter blocks of impulse.sp cost about 100 s at tt, so they are
