@@ -205,7 +205,9 @@ signoff/pending where they hold a row.
      - The impulse bench's first transient read 1.918 and -0.947 while the
        second parity read 1.987 and -1.006.
      - moderate
-     - One transient fires every impulse from the same cleared state.
+     - One transient fires every impulse from the same cleared state. On
+       the extracted core the C3 parities of g2 are 0.76 % apart through
+       unequal top-side wiring, which is open (failure note 31).
      - impulse prints each parity's pair.
    * - R20
      - The common-mode loop has no margin over 45 degrees at ss and tt.

@@ -621,6 +621,15 @@ differential one is in reset or drive, never in integration. The coefficients do
 tt_1p20V_27C with ``--samples 0 --schematic`` on the same filter core reads
 g1 = 2.0041 and g2 = -1.0037 before and g1 = 2.0042 and g2 = -1.0035 after.
 
+On the extracted core (``signoff sim signoff/flodex.toml ota_loop --corner
+NAME`` without ``--schematic``, the GDS of the new sizes) the common-mode
+margin holds, at 55.5 degrees (tt), 54.4 (ss) and 55.4 (ff), but the
+differential one in reset falls to 62.8 degrees at tt and 57.8 at ff, below
+the 60 of ota_dm_stability: the drawn core costs the unity-feedback loop
+6.6 degrees at tt and 7.1 at ff. This is open. The reset operating
+point of the extracted core at ff was found on the third set of guesses, and
+that run took 419 CPU-seconds.
+
 29. A longer switch leaks more
 ==============================
 
@@ -674,3 +683,27 @@ every conversion. A refresh of the read-switch gates must fall outside the
 time from the read of a C3 to the end of its integration, when a weakly
 conducting switch would drain the held charge, so it needs its own timing.
 This is open, together with note 20.
+
+31. Ping-pong parities apart on the extracted core
+==================================================
+
+On the schematic the two C3 parities agree within 0.005 %, but on the
+extracted core (``signoff sim signoff/flodex.toml impulse --corner
+tt_1p20V_27C --samples 0``, commit b8f101c) g2 reads -0.99492 with C3A and
+-0.98736 with C3B, 0.76 % apart against the 0.2 % of the plan, while g1 reads
+1.9849 and 1.9853. The top-side plates of C3A and C3B take different wiring to
+their read switches, so the two groups see different stray capacitance on
+their top side and share the residue read differently. The drawn core also
+lowered g1 by about 1 % against the schematic, because the Metal5 plates and
+their joins add about 1.3 fF a unit on the top side. The unit was reduced
+from 6.07 um to 5.85 um to recentre the coefficients, and CF is 7 whole units.
+Equal top-side wiring for the two C3 groups is open.
+
+32. Differential margin in reset on the extracted core
+======================================================
+
+The extracted core reads 57.8 degrees of differential margin in reset at
+ff_1p32V_85C against the 60 of ota_dm_stability (note 28): the wiring of
+outp, outn and the summing nodes, about 69 fF and 46 fF a side, loads the
+unity-feedback loop that XMFR closes in reset. A larger Miller capacitor or
+zero resistor in the OTA is the lever. This is open in signoff/pending.

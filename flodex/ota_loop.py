@@ -539,8 +539,8 @@ def measure(run_dir, header, bias, netlist):
     # the transient fallback, is run again from other guesses: the table, the operating point of
     # integration (which holds the summing nodes at vcm), then none. Reset is
     # also tried without the L that holds each summing node at its output,
-    # which helps at some corners and hinders at others. Only a run whose
-    # operating point Newton found counts.
+    # which helps at some corners and hinders at others. Only a run without
+    # an error or the transient fallback counts.
     runs = {}
     notes = []
     folder, problems, values = settle("integration", [(None, True), ({}, True)], run_dir, header,
