@@ -705,5 +705,12 @@ Equal top-side wiring for the two C3 groups is open.
 The extracted core reads 57.8 degrees of differential margin in reset at
 ff_1p32V_85C against the 60 of ota_dm_stability (note 28): the wiring of
 outp, outn and the summing nodes, about 69 fF and 46 fF a side, loads the
-unity-feedback loop that XMFR closes in reset. A larger Miller capacitor or
-zero resistor in the OTA is the lever. This is open in signoff/pending.
+unity-feedback loop that XMFR closes in reset. The zero resistors XRZP and
+XRZN went from 0.6 kOhm (l=4.4u) to 0.82 kOhm (l=6u), which moves the
+compensation zero down and adds lead near the reset crossing. On the
+extracted core of the new layout, ``signoff sim signoff/flodex.toml ota_loop
+--corner NAME`` then read a differential margin of 66.9 degrees at tt, 70.0
+at ss and 61.9 at ff (before 62.8, 67.5 and 57.8), and the common-mode margin
+56.1, 55.0 and 56.0 degrees. impulse at tt (``--samples 0``) read g1 = 1.9847
+and 1.9851 and g2 = -0.99496 and -0.98735 on the two parities, against
+1.9849, 1.9853, -0.99492 and -0.98736 before.

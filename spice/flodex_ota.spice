@@ -54,8 +54,8 @@ XMON   outn    firstn  vdd     vdd   sg13_lv_pmos w=84u  l=0.35u ng=12 as=18.1p 
 XMNP   outp    ibias   vss     vss   sg13_lv_nmos w=100u l=1u    ng=10 as=22p   ad=19p   ps=124u  pd=104u  ; 10 x XMB, Vds 0.29 V against 0.16 V of Vdsat (tt)
 XMNN   outn    ibias   vss     vss   sg13_lv_nmos w=100u l=1u    ng=10 as=22p   ad=19p   ps=124u  pd=104u  ; matches XMNP
 
-XRZP   firstp  zp      vss   rppd w=2u l=4.4u b=0        ; 0.6 kOhm, 1.6 / gm of XMOP, zero moved past the crossover
-XRZN   firstn  zn      vss   rppd w=2u l=4.4u b=0        ; matches XRZP
+XRZP   firstp  zp      vss   rppd w=2u l=6u b=0          ; 0.82 kOhm, 2.2 / gm of XMOP, lead for the reset loop of the drawn core (ota_loop)
+XRZN   firstn  zn      vss   rppd w=2u l=6u b=0          ; matches XRZP
 XCCP   zp      outp    cap_cmim w=17.3u l=17.3u          ; 0.45 pF, integration crossover 21 MHz at ss (ota_loop)
 XCCN   zn      outn    cap_cmim w=17.3u l=17.3u          ; matches XCCP
 
