@@ -221,7 +221,8 @@ signoff/pending where they hold a row.
      - moderate
      - ota_loop is a command (flodex/ota_loop.py) that takes flodex_filter
        from the configuration, schematic or extracted, and cuts the loops
-       at the gates on sump, sumn and cmfb.
+       at the gates on sump, sumn and cmfb. The extracted core runs
+       through it since the layout key was added (R29).
      - ota_loop.
    * - R22
      - At ff a full-scale input reads 251 to 254, through weak-inversion
@@ -235,7 +236,7 @@ signoff/pending where they hold a row.
    * - R23
      - device_stress misses by about 1 mV held for 1 ns.
      - minor
-     - Kept as a row. Three attempts are recorded, the best at 0.6 mV over
+     - Kept as a row. Three attempts are recorded, the best at 0.5 mV over
        vdd, with the analysis that finds the row out of reach as written
        (failure note 16).
      - sampling.
@@ -244,8 +245,9 @@ signoff/pending where they hold a row.
      - serious
      - As R18, with the budget table of runs, conversions and the CPU a
        conversion of a two-conversion deck (make cost) in README.md. The
-       locked records still take about 280 CPU-minutes and adc_sine more
-       than 40 minutes a run, which stands in signoff/pending.
+       locked records took 306 CPU-minutes in the CI run of commit 5120d72,
+       and adc_sine and adc_dc more than 40 minutes a run, which stands in
+       signoff/pending as cpu_budget.
      - README.md against the CI run.
    * - R25
      - Capacitor values read from the netlist text carry no mismatch.
@@ -264,3 +266,19 @@ signoff/pending where they hold a row.
      - minor
      - /257 in the model's map and in README.md.
      - agreement bench, with the model.
+   * - R28
+     - On the extracted core the two C3 parities of g2 are about 0.8 %
+       apart (-0.9950 and -0.9874 at tt), against 0.005 % on the schematic.
+     - moderate
+     - Open. C3B's top-side plate carries 1.1 fF more wiring than C3A's and
+       couples 3.7 fF to outn (failure note 31); the two groups need equal
+       top-side wiring.
+     - impulse prints each parity's pair on the extracted core.
+   * - R29
+     - The extracted core gave 57.8 degrees of differential margin in reset
+       at ff against 60.
+     - moderate
+     - The OTA zero resistors went from 0.6 to 0.82 kOhm: 66.9, 70.0 and
+       61.9 degrees at tt, ss and ff on the extracted core (failure note
+       32).
+     - ota_loop at every corner.

@@ -693,7 +693,10 @@ tt_1p20V_27C --samples 0``, commit b8f101c) g2 reads -0.99492 with C3A and
 -0.98736 with C3B, 0.76 % apart against the 0.2 % of the plan, while g1 reads
 1.9849 and 1.9853. The top-side plates of C3A and C3B take different wiring to
 their read switches, so the two groups see different stray capacitance on
-their top side and share the residue read differently. The drawn core also
+their top side and share the residue read differently. In the extracted
+netlist of that run, c3atp carries 34.3 fF and c3btp 35.4 fF, c3asp 27.7 fF
+and c3bsp 31.2 fF, and c3btp couples 3.7 fF to outn, which c3atp does not,
+so the held charge of C3B also follows the OTA output. The drawn core also
 lowered g1 by about 1 % against the schematic, because the Metal5 plates and
 their joins add about 1.3 fF a unit on the top side. The unit was reduced
 from 6.07 um to 5.85 um to recentre the coefficients, and CF is 7 whole units.
