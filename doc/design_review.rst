@@ -245,8 +245,9 @@ signoff/pending where they hold a row.
      - serious
      - As R18, with the budget table of runs, conversions and the CPU a
        conversion of a two-conversion deck (make cost) in README.md. The
-       locked records took 306 CPU-minutes in the CI run of commit 5120d72,
-       and adc_sine and adc_dc more than 40 minutes a run, which stands in
+       locked records took 306 CPU-minutes in the CI run of commit 5120d72
+       and 171 in that of b8f101c on a faster machine, where adc_sine still
+       took 41.5 minutes, more than the 40 of a run; this stands in
        signoff/pending as cpu_budget.
      - README.md against the CI run.
    * - R25

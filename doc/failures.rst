@@ -717,3 +717,14 @@ at ss and 61.9 at ff (before 62.8, 67.5 and 57.8), and the common-mode margin
 56.1, 55.0 and 56.0 degrees. impulse at tt (``--samples 0``) read g1 = 1.9847
 and 1.9851 and g2 = -0.99496 and -0.98735 on the two parities, against
 1.9849, 1.9853, -0.99492 and -0.98736 before.
+
+33. Planted C3 fault lost behind the layout key
+===============================================
+
+In the CI run of commit b8f101c the planted fault c3_polarity was not
+caught: its patch changes the C3 taps in spice/flodex_filter.spice, but once
+the cell had its layout key the benches simulated the extracted layout,
+which the patch did not touch. The layout script reads the device nets from
+the netlists, so the fault now rebuilds the layout (build = "make layout").
+``signoff run signoff/flodex.toml --only faults`` on that change then read
+g2 = +0.990, +0.956 and +0.982 at the three corners of the faulted core.
