@@ -726,5 +726,7 @@ caught: its patch changes the C3 taps in spice/flodex_filter.spice, but once
 the cell had its layout key the benches simulated the extracted layout,
 which the patch did not touch. The layout script reads the device nets from
 the netlists, so the fault now rebuilds the layout (build = "make layout").
-``signoff run signoff/flodex.toml --only faults`` on that change then read
-g2 = +0.990, +0.956 and +0.982 at the three corners of the faulted core.
+The impulse runs of the faulted core in ``signoff run signoff/flodex.toml
+--only faults`` on that change read g2 = +0.990, +0.956 and +0.982 at the
+three corners. That run was stopped by a 20-minute time-out of its own
+command line before it printed a verdict.
