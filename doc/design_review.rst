@@ -31,8 +31,9 @@ still miss are listed in signoff/pending with their figures.
      - serious
      - Vcm = 0.3 V from an rppd divider of vref, NMOS switches with gates at
        vdd, PMOS input pairs in the OTA and the comparator.
-     - impulse and adc_dc at ss_1p08V_m40C; impulse prints ron_fb_ohm, the
-       on-resistance of the feedback-drive switch, at each corner.
+     - impulse and adc_dc at ss_1p08V_m40C. impulse printed ron_fb_ohm,
+       the on-resistance of the feedback-drive switch, until it ran the
+       extracted core, whose devices are renumbered.
    * - R2
      - The feedback drive had 25 ns at a feedback factor of 0.2, so the top
        plates landed 3 to 12 % short of vf.
