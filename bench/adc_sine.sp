@@ -21,17 +21,22 @@ vinnsrc    vinn_src 0  sin(0.5 {-amplitude/2} {f_tone})
 * Run
 * ==============================================================================
 
-* The deck keeps the configuration's reltol=1e-4. At 3e-4 this run stopped
-* with "timestep too small" at 7.51 us, 0.5 ns into a comparator decision,
-* and again there with itl4=40.
+* The configuration sets reltol. rshunt puts 1 TOhm from every node to ground
+* (a 5 s time constant on a top plate), which lets the run through where
+* "timestep too small" stopped it at 7.51 us, 0.5 ns into a comparator
+* decision, at 3e-4 without it.
+.options rshunt=1e12
 
+* The top plates give each conversion's residue and each decision's input.
 .control
 set num_threads=1
-save code7 code6 code5 code4 code3 code2 code1 code0 valid
+save xadc.clk_buf xadc.cmp_clk xadc.outp_buf xadc.outn_buf xadc.topp xadc.topn
++ code7 code6 code5 code4 code3 code2 code1 code0 valid
 tran 0.5n 14.2u uic
 set wr_singlescale
 set wr_vecnames
-wrdata adc.txt code7 code6 code5 code4 code3 code2 code1 code0 valid
+wrdata adc.txt xadc.clk_buf xadc.cmp_clk xadc.outp_buf xadc.outn_buf xadc.topp xadc.topn
++ code7 code6 code5 code4 code3 code2 code1 code0 valid
 .endc
 
 .end

@@ -24,6 +24,7 @@ vinnsrc    vinn_src 0  dc {0.5-x_dc/2}
 .control
 set num_threads=1
 save code7 code6 code5 code4 code3 code2 code1 code0 valid vdd vref_src vinp_src vinn_src vdd#branch vrefsrc#branch vinpsrc#branch vinnsrc#branch
++ xadc.clk_buf xadc.cmp_clk xadc.outp_buf xadc.outn_buf xadc.topp xadc.topn
 tran 0.5n 2.05u uic
 let supply_power    = -vdd#branch*v(vdd)
 let reference_power = -vrefsrc#branch*v(vref_src)
@@ -39,7 +40,8 @@ echo "reference_mw = $&reference_mw"
 echo "input_mw = $&input_mw"
 set wr_singlescale
 set wr_vecnames
-wrdata adc.txt code7 code6 code5 code4 code3 code2 code1 code0 valid
+wrdata adc.txt xadc.clk_buf xadc.cmp_clk xadc.outp_buf xadc.outn_buf xadc.topp xadc.topn
++ code7 code6 code5 code4 code3 code2 code1 code0 valid
 .endc
 
 .end

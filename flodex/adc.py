@@ -9,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from flodex.converter import CODE_BITS, DAC_BITS, HANDOVERS, codes_at_valid, comparator_slack, phase_gaps
+from flodex.converter import (CODE_BITS, DAC_BITS, HANDOVERS, codes_at_valid, comparator_slack,
+                              conversion_readings, lowest_plates, phase_gaps, wrong_decisions)
+from flodex.residue import HISTORY, corrected, corrected_sndr, residues
 from flodex.spectrum import sndr_db
 from flodex.waveform import read_table
 
@@ -21,17 +23,26 @@ DISCARDED = 4
 SINE_CODES = 64
 SINE_BIN = 1
 BAND_BIN = 4
+CONVERSION_TIME = 200e-9
 
 # The DC record opens with the overload, whose codes above full scale stand
 # for the discarded ones, then a recovery window and the two levels of the
-# half-LSB step.
+# half-LSB step. The step is judged on residue-corrected means, which carry
+# no end terms, so the levels are short and the high one starts at once.
 OVERLOAD_CODES = 4
 RECOVERY_WINDOW = 4
-LEVEL_CODES = 24
-STEP_SETTLE = 2
-
+LEVEL_CODES = 8
+STEP_SETTLE = 0
 
 PINS = CODE_BITS + ["valid"]
+
+# A top plate that stays above ground keeps its charge through the bit
+# trials, because no off switch on it conducts; the top-plate scale is fitted
+# on such conversions.
+HELD_PLATE = 0.0
+
+# Comparator and top plates, for decisions and residues
+LOOP = ["clk_buf", "cmp_clk", "outp_buf", "outn_buf", "topp", "topn"]
 
 
 def load(run_dir, names, file_name="adc.txt"):
@@ -47,11 +58,40 @@ def take(codes, start, count, what):
     return codes[start:start + count]
 
 
+def loop_table(run_dir, names):
+    """A run's table with the buffered clock and comparator outputs under the names the measurements use."""
+    table = load(run_dir, names)
+    for name in ["clk", "outp", "outn", "trk"]:
+        if name + "_buf" in table:
+            table[name] = table[name + "_buf"]
+    return table
+
+
+def loop_figures(table, vdd):
+    """Codes, residues in LSB and wrong decisions from the first conversion with a code on."""
+    codes, first, final = conversion_readings(table, vdd)
+    if codes.size == 0:
+        raise ValueError("no valid code in the record")
+    held = lowest_plates(table, vdd) >= HELD_PLATE
+    edge = table["time"][np.flatnonzero(table["valid"] > vdd / 2)[0]]
+    wrong = wrong_decisions(table, vdd, start=edge - CONVERSION_TIME / 2)
+    return codes, residues(codes, first, final, held), wrong
+
+
 def sine(run_dir, vdd):
-    codes = codes_at_valid(load(run_dir, PINS), vdd)
+    codes, residue, wrong = loop_figures(loop_table(run_dir, LOOP + PINS), vdd)
     record = take(codes, DISCARDED, SINE_CODES, "sine")
     print("codes:", " ".join(str(code) for code in record))
-    return {"sndr_db": sndr_db(record.astype(float), SINE_BIN, BAND_BIN)}
+    window = slice(DISCARDED - HISTORY, DISCARDED + SINE_CODES)
+    figures = corrected_sndr(codes[window], residue[window], SINE_BIN, BAND_BIN)
+    return {
+        "sndr_db": figures["sndr_db"],
+        "sndr_circuit_db": figures["circuit_db"],
+        "sndr_quantization_db": figures["quantization_db"],
+        "sndr_plain_db": sndr_db(record.astype(float), SINE_BIN, BAND_BIN),
+        "residue_rms_lsb": figures["residue_rms_lsb"],
+        "wrong_decisions": wrong,
+    }
 
 
 def recovery(back, target, window):
@@ -64,42 +104,49 @@ def recovery(back, target, window):
 
 
 def step(run_dir, vdd):
-    signals = ["clk_buf", "cmp_clk", "outp_buf", "outn_buf"] + PHASES + DAC_BITS + PINS
-    table = load(run_dir, signals)
-    codes = codes_at_valid(table, vdd)
+    table = loop_table(run_dir, LOOP + PHASES + DAC_BITS + PINS)
+    codes, residue, wrong = loop_figures(table, vdd)
     print("codes:", " ".join(str(code) for code in codes))
     clipped = take(codes, 0, OVERLOAD_CODES, "overload")
     back = take(codes, OVERLOAD_CODES, RECOVERY_WINDOW + LEVEL_CODES, "first level")
-    low = back[RECOVERY_WINDOW:]
-    high = take(codes, OVERLOAD_CODES + RECOVERY_WINDOW + LEVEL_CODES + STEP_SETTLE,
-                LEVEL_CODES, "second level")
+    low_start = OVERLOAD_CODES + RECOVERY_WINDOW
+    high_start = low_start + LEVEL_CODES + STEP_SETTLE
+    take(codes, high_start, LEVEL_CODES, "second level")
+    low = slice(low_start, low_start + LEVEL_CODES)
+    high = slice(high_start, high_start + LEVEL_CODES)
+
+    # The corrected sequence starts HISTORY codes in, so it is padded to line up with the codes.
+    sequence = np.concatenate([np.full(HISTORY, np.nan), corrected(codes, residue)])
+    print("corrected:", " ".join(f"{value:.3f}" for value in sequence[low_start:]))
 
     # Timing is judged from the first kept conversion on.
     start = table["time"][np.flatnonzero(table["valid"] > vdd / 2)[0]]
-    table["clk"] = table["clk_buf"]
-    table["outp"] = table["outp_buf"]
-    table["outn"] = table["outn_buf"]
-    table["trk"] = table["trk_buf"]
     slack = comparator_slack(table, vdd, start=start)
     gaps = phase_gaps(table, vdd, HANDOVERS, start=start)
+    levels = np.concatenate([residue[low], residue[high]])
     return {
-        "mean_code_low": low.mean(),
-        "mean_code_high": high.mean(),
-        "step_error_lsb": abs(high.mean() - low.mean() - 0.5),
+        "mean_code_low": codes[low].mean(),
+        "mean_code_high": codes[high].mean(),
+        "corrected_low": sequence[low].mean(),
+        "corrected_high": sequence[high].mean(),
+        "step_error_lsb": abs(sequence[high].mean() - sequence[low].mean() - 0.5),
         "clipped_code": float(clipped.min()),
-        "recovery_conversions": recovery(back, low.mean(), RECOVERY_WINDOW),
+        "recovery_conversions": recovery(back, sequence[low].mean(), RECOVERY_WINDOW),
         "cmp_slack_ns": slack * 1e9,
         "min_gap_ns": min(gaps.values()) * 1e9,
+        "wrong_decisions": wrong,
+        "residue_rms_lsb": levels.std(),
     }
 
 
 def codes(run_dir, vdd):
-    record = codes_at_valid(load(run_dir, PINS), vdd)
+    record, residue, wrong = loop_figures(loop_table(run_dir, LOOP + PINS), vdd)
     print("codes:", " ".join(str(code) for code in record))
     kept = record[DISCARDED:]
     if kept.size == 0:
         raise ValueError(f"codes: {record.size} codes in the record, all discarded")
-    return {"mean_code": kept.mean()}
+    return {"mean_code": kept.mean(), "wrong_decisions": wrong,
+            "residue_rms_lsb": residue[DISCARDED:].std()}
 
 
 def main(argv=None):

@@ -108,3 +108,88 @@ def phase_gaps(table, vdd, handovers=HANDOVERS, start=0.0):
             raise ValueError(f"no hand-over from {first} to {second} in the record")
         gaps[f"{first}>{second}"] = worst
     return gaps
+
+
+def decisions(table, vdd, start=0.0, lead=0.1e-9):
+    """Each comparator pulse's input and the decision that the logic captures.
+
+    The input is topp - topn just before the pulse's rising edge. The logic
+    takes outp high with outn low at the falling clock edge that ends the
+    pulse as "DAC above the input" and anything else as the opposite, so a
+    late or balanced latch counts as a negative decision, as it does in the
+    SAR register.
+    """
+    time = table["time"]
+    pulses = crossings(time, table["cmp_clk"], vdd / 2, rising=True)
+    pulses = pulses[pulses >= start]
+    captures = crossings(time, table["clk"], vdd / 2, rising=False)
+    if pulses.size == 0:
+        raise ValueError("no comparator pulse in the record")
+    kept, inputs, positive = [], [], []
+    for pulse in pulses:
+        later = captures[captures > pulse]
+        if later.size == 0:
+            continue
+        capture = later[0] - lead
+        outp = value_at(time, table["outp"], capture) > vdd / 2
+        outn = value_at(time, table["outn"], capture) > vdd / 2
+        kept.append(pulse)
+        inputs.append(value_at(time, table["topp"] - table["topn"], pulse - lead))
+        positive.append(outp and not outn)
+    if not kept:
+        raise ValueError("no comparator pulse is followed by a capture edge")
+    return np.array(kept), np.array(inputs), np.array(positive)
+
+
+def wrong_decisions(table, vdd, margin=0.5e-3, start=0.0):
+    """Decisions that go against the sign of the comparator input by more than margin."""
+    _, inputs, positive = decisions(table, vdd, start)
+    return int(np.sum(positive & (inputs < -margin)) + np.sum(~positive & (inputs > margin)))
+
+
+def conversion_windows(table, vdd, steps=8, settle=4e-9):
+    """Code, first bit trial and settled end of each conversion with a valid code.
+
+    A valid code belongs to the last steps comparator pulses before its edge,
+    and its residue has settled settle after the capture edge of the last one.
+    """
+    time = table["time"]
+    codes = codes_at_valid(table, vdd)
+    edges = crossings(time, table["valid"], vdd / 2, rising=True)[:codes.size]
+    pulses = crossings(time, table["cmp_clk"], vdd / 2, rising=True)
+    captures = crossings(time, table["clk"], vdd / 2, rising=False)
+    starts, ends = [], []
+    for edge in edges:
+        trials = pulses[pulses < edge][-steps:]
+        if trials.size != steps:
+            raise ValueError(f"code valid at {edge * 1e9:.1f} ns: {trials.size} comparator pulses before it, need {steps}")
+        last = captures[captures > trials[-1]]
+        if last.size == 0 or last[0] + settle > edge:
+            raise ValueError(f"code valid at {edge * 1e9:.1f} ns: no settled residue before it")
+        starts.append(trials[0])
+        ends.append(last[0] + settle)
+    return codes, np.array(starts), np.array(ends)
+
+
+def conversion_readings(table, vdd, lead=0.1e-9):
+    """Code, first trial input and final residue voltage of each conversion with a valid code.
+
+    The top plates are read at the first comparator pulse, where the DAC holds
+    0x80, and once the last bit trial has settled.
+    """
+    codes, starts, ends = conversion_windows(table, vdd)
+    top = table["topp"] - table["topn"]
+    return codes, value_at(table["time"], top, starts - lead), value_at(table["time"], top, ends)
+
+
+def lowest_plates(table, vdd):
+    """Lowest voltage of either top plate from the first bit trial to the residue reading."""
+    _, starts, ends = conversion_windows(table, vdd)
+    time = table["time"]
+    plates = np.minimum(table["topp"], table["topn"])
+    lowest = []
+    for start, end in zip(starts, ends):
+        inside = (time >= start) & (time <= end)
+        lowest.append(min(plates[inside].min(initial=np.inf),
+                          *value_at(time, plates, [start, end])))
+    return np.array(lowest)

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from flodex.converter import CODE_BITS, codes_at_valid, comparator_slack, phase_gaps
+from flodex.converter import (CODE_BITS, codes_at_valid, comparator_slack, conversion_readings,
+                              decisions, lowest_plates, phase_gaps, wrong_decisions)
 from flodex.waveform import crossings, read_table
 
 VDD = 1.2
@@ -66,6 +67,110 @@ def test_slack_takes_the_worst_in_either_order():
 
 def test_missing_decision_gives_negative_slack():
     assert comparator_slack(slack_table([1e-9, None, 1e-9]), VDD) < 0
+
+
+def decision_table(inputs, outcomes, delay=1e-9):
+    """Comparator pulses at 50 + 10k ns with the given inputs (V) and outcomes.
+
+    An outcome is "p" (outp rises delay after the pulse), "n" (outn rises) or
+    None (no decision); the latch resets when the pulse ends.
+    """
+    starts = [50e-9 + 10e-9 * k for k in range(len(inputs))]
+    steps = np.searchsorted(np.array(starts) - 2e-9, TIME) - 1
+    levels = np.where(steps >= 0, np.array(list(inputs) + [0.0])[steps], 0.0)
+    return {
+        "time": TIME,
+        "cmp_clk": pulses([(s, s + 5e-9) for s in starts]),
+        "clk": pulses([(10e-9 * k, 10e-9 * k + 5e-9) for k in range(40)]),
+        "outp": pulses([(s + delay, s + 5.5e-9) for s, o in zip(starts, outcomes) if o == "p"]),
+        "outn": pulses([(s + delay, s + 5.5e-9) for s, o in zip(starts, outcomes) if o == "n"]),
+        "topp": 0.3 + levels / 2,
+        "topn": 0.3 - levels / 2,
+    }
+
+
+def test_decisions_read_input_and_outcome():
+    _, inputs, positive = decisions(decision_table([2e-3, -3e-3], ["p", "n"]), VDD)
+    assert inputs == pytest.approx([2e-3, -3e-3], abs=1e-9)
+    assert list(positive) == [True, False]
+
+
+def test_correct_decisions_count_none():
+    table = decision_table([2e-3, -3e-3, 10e-3, -0.7e-3], ["p", "n", "p", "n"])
+    assert wrong_decisions(table, VDD) == 0
+
+
+def test_one_planted_wrong_decision_counts_one():
+    table = decision_table([2e-3, -3e-3, 10e-3, -0.7e-3], ["p", "p", "p", "n"])
+    assert wrong_decisions(table, VDD) == 1
+
+
+def test_wrong_decisions_counted_for_either_sign():
+    assert wrong_decisions(decision_table([-2e-3, 3e-3], ["p", "p"]), VDD) == 1
+    assert wrong_decisions(decision_table([-2e-3, 3e-3], ["n", "n"]), VDD) == 1
+
+
+def test_inputs_within_the_margin_are_not_counted():
+    assert wrong_decisions(decision_table([0.3e-3, -0.3e-3], ["n", "p"]), VDD) == 0
+    assert wrong_decisions(decision_table([0.7e-3, -0.7e-3], ["n", "p"]), VDD) == 2
+
+
+def test_decision_after_its_capture_edge_is_wrong():
+    # outp rises 5.2 ns after the pulse, 0.2 ns after the capture edge
+    late = decision_table([2e-3, 2e-3], ["p", "p"], delay=5.2e-9)
+    assert wrong_decisions(late, VDD) == 2
+    assert wrong_decisions(decision_table([2e-3, 2e-3], ["p", "p"], delay=4.5e-9), VDD) == 0
+
+
+def test_missing_decision_is_read_as_negative():
+    table = decision_table([2e-3, -2e-3], [None, None])
+    assert wrong_decisions(table, VDD) == 1
+
+
+def test_record_without_comparator_outputs_fails():
+    table = decision_table([2e-3], ["p"])
+    del table["outp"]
+    with pytest.raises(KeyError):
+        wrong_decisions(table, VDD)
+
+
+def test_record_without_pulses_fails():
+    table = decision_table([2e-3], ["p"])
+    table["cmp_clk"] = np.zeros_like(TIME)
+    with pytest.raises(ValueError):
+        decisions(table, VDD)
+
+
+def reading_table(code, first, final):
+    """One conversion: 8 pulses from 50 ns, code valid at 145 ns, top plates at two levels."""
+    table = decision_table([first] * 8, ["n"] * 8) | code_table([code], first=145e-9)
+    top = np.where(TIME < 126e-9, first, final)
+    table["topp"] = 0.3 + top / 2
+    table["topn"] = 0.3 - top / 2
+    return table
+
+
+def test_readings_take_first_trial_and_settled_residue():
+    codes, first, final = conversion_readings(reading_table(166, -0.23, 0.004), VDD)
+    assert list(codes) == [166]
+    assert first == pytest.approx([-0.23], abs=1e-9)
+    assert final == pytest.approx([0.004], abs=1e-9)
+
+
+def test_lowest_plate_is_taken_within_the_bit_trials():
+    table = reading_table(166, -0.23, 0.004)
+    table["topn"] = np.where((TIME > 60e-9) & (TIME < 70e-9), -0.2, 0.3)
+    table["topp"] = np.where((TIME > 20e-9) & (TIME < 40e-9), -0.5, 0.25)
+    assert lowest_plates(table, VDD) == pytest.approx([-0.2], abs=1e-9)
+    table["topn"] = np.full_like(TIME, 0.3)
+    assert lowest_plates(table, VDD) == pytest.approx([0.25], abs=1e-9)
+
+
+def test_readings_need_eight_trials_before_a_code():
+    table = reading_table(166, -0.23, 0.004)
+    table["cmp_clk"] = pulses([(50e-9 + 10e-9 * k, 55e-9 + 10e-9 * k) for k in range(7)])
+    with pytest.raises(ValueError):
+        conversion_readings(table, VDD)
 
 
 def gap_table(fb_stop, trk_stop):
