@@ -67,13 +67,14 @@ convert: cosim
 loop-error: cosim
 	signoff sim diagnostics/loop.toml loop_error --corner $(CORNER)
 
-# CPU time per conversion of a two-conversion deck at reltol 1e-4 and 3e-4,
-# at each corner, for the budget table of the README; outside CI.
+# CPU time per conversion of a two-conversion deck, and the residue error
+# that integration adds against a reltol 1e-5 run, at four tolerances and
+# each corner, outside CI. The filter core is the extracted one.
 COST_CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C
 
-cost: cosim
+cost: cosim $(GDS)
 	for corner in $(COST_CORNERS); do \
-	  signoff sim diagnostics/cost.toml cost --corner $$corner --out build/signoff/cost_$$corner || exit 1; \
+	  signoff sim diagnostics/cost.toml cost --corner $$corner -j 1 --out build/signoff/cost_$$corner || exit 1; \
 	done
 
 # Each block's shortest bench at the supply, temperature and RC crossings of
