@@ -229,10 +229,12 @@ signoff/pending where they hold a row.
      - At ff a full-scale input reads 251 to 254, through weak-inversion
        leakage of the off top-plate switches.
      - minor
-     - Open. The filter's feedback-drive and read switches lose about 4 LSB
-       at ff. A gate drive below ground, tried on scratch copies of the CDAC
-       and the filter, gave 255 at every corner but stalled one tt overload
-       run, so it is not in the design yet (failure notes 20, 29 and 30).
+     - Open, and rated too low: the leak is the converter's main distortion
+       at ff (R30). The filter's feedback-drive and read switches lose about
+       4 LSB at ff. A gate drive below ground, tried on scratch copies of the
+       CDAC and the filter, gave 255 at every corner but stalled one tt
+       overload run, so it is not in the design yet (failure notes 20, 29
+       and 30). It stands in signoff/pending as top_plate_leak.
      - adc_dc at ff prints clipped_code.
    * - R23
      - device_stress misses by about 1 mV held for 1 ns.
@@ -284,3 +286,81 @@ signoff/pending where they hold a row.
        61.9 degrees at tt, ss and ff on the extracted core (failure note
        32).
      - ota_loop at every corner.
+
+3. Findings on the drawn core
+=============================
+
+The drawn core was reviewed from its netlists, the codes of the converter
+benches at each corner and a clean CI run of commit 6fa2a00, with reruns of
+adc_sine that saved the top plates. The table continues the numbering. R30,
+R32, R35, R38, R39 and R40 concern the top-plate leak and the model and are
+listed with that work in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R31
+     - conversion_tt was met by 0.29 dB (64.29 dB) and had read 72.1 dB on
+       a design that differed only in the OTA zero resistors.
+     - serious
+     - The row reads the residue-corrected figure of R37, and the floor of
+       each converter deck's setting is measured against tighter ones
+       (failure note 34).
+     - adc_sine at tt in CI; make cost (two-conversion floor study) and
+       adc_sine at reltol 3e-5 (diagnostics/floor.toml), note 34.
+   * - R33
+     - adc_dc at reltol 3e-4 spread its +0.3 FS codes over 162 to 170 and
+       moved its 24-code means by 0.3 LSB between runs.
+     - moderate
+     - adc_dc runs at reltol 1e-4 with rshunt, where its codes span 165 to
+       168, and judges the step on corrected means. The setting for a
+       24-code mean within 0.05 LSB of a tighter reference is named in
+       note 34.
+     - adc_dc at every corner; note 34.
+   * - R34
+     - The model, agreement and logic benches would take CI past 200
+       CPU-minutes, with adc_sine at the 40-minute cap.
+     - moderate
+     - adc_dc now holds 25 conversions instead of 59 (about 15 minutes a
+       run). adc_sine at 3e-4 fails the floor study (57 wrong decisions),
+       so it stays at 1e-4. The README gives the CPU of each bench from
+       the CI run.
+     - README.md, CPU table.
+   * - R36
+     - The README gave conversion_tt from the CI run of an older design.
+     - minor
+     - Every figure of the results table comes from the CI run of the
+       commit that it describes, and names it.
+     - README.md against the CI run.
+   * - R37
+     - The plain 64-code SNDR is a random draw of the loop's quantization
+       error: an ideal loop reads 61 to 89 dB with tone phase and offset.
+     - serious
+     - adc_sine judges y(n) + r(n) - 2 r(n-1) + r(n-2), with r read from
+       the top plates and scaled by a fit of the DAC's own steps, against
+       its in-band error plus the shaped quantization noise of the
+       record's residue variance. The plain figure is printed as
+       sndr_plain_db. On a behavioural loop the corrected figure spans
+       79.5 to 83.2 dB over 2,000 draws (81.2 dB in theory), against 61.1
+       to 89.1 dB for the plain one; the review's 0.2 dB was not found,
+       because the variance of 64 residues is itself a draw of about
+       0.5 dB rms.
+     - tests/test_residue.py (ideal loop, compressed peaks, sign and
+       scale of r, bad input); adc_sine at tt: 72.55 dB corrected, 64.29
+       dB plain.
+   * - R41
+     - At reltol 3e-4 the comparator decided against inputs of up to
+       5.1 mV (43 of 400 decisions at tt).
+     - serious
+     - Every converter deck prints wrong_decisions (decisions against the
+       sign of the input at the clock edge by more than 0.5 mV) and
+       residue_rms_lsb. The row decisions holds adc_dc at 0. adc_dc moved
+       to reltol 1e-4 with rshunt.
+     - adc_dc at every corner (row decisions); tests/test_converter.py
+       (a planted wrong decision, a late decision, missing outputs).

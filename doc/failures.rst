@@ -730,3 +730,111 @@ The impulse runs of the faulted core in ``signoff run signoff/flodex.toml
 --only faults`` on that change read g2 = +0.990, +0.956 and +0.982 at the
 three corners. That run was stopped by a 20-minute time-out of its own
 command line before it printed a verdict.
+
+34. Integration floor of the converter decks
+============================================
+
+The plain 64-code SNDR of adc_sine read 72.1 dB and then 64.29 dB on two
+designs that differed by 0.03 % in their coefficients, and adc_dc at reltol
+3e-4 spread its +0.3 FS codes over 162 to 170. Two causes were found. The
+64-code figure is a random draw of the loop's quantization error, so
+adc_sine now judges the residue-corrected sequence (design review R37). At
+3e-4 the loose gear steps also damp the comparator's regeneration, so
+decisions go against inputs of a few millivolts (R41).
+
+``make cost`` runs two conversions at +0.3 FS at four settings, each against a
+reference at reltol 1e-5, on the extracted core with rshunt=1e12. The error
+of a conversion is the change of its residue against the reference, less
+twice that of the conversion before, because the loop feeds 2 r(n-1)
+forward. The floor takes the whole error in band against a -1 dBFS tone and
+must reach 70 dB, 6 dB below the 64 dB row. The table gives the figures of
+``make cost`` on the tree of commit f89ac4e (tt / ss / ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol (xtrtol)
+     - CPU s a conversion
+     - Largest error (LSB)
+     - Floor (dB)
+     - Wrong decisions
+   * - 1e-5 (1), reference
+     - 123.8 / 94.3 / 88.9
+     - reference
+     - reference
+     - 0 / 0 / 0
+   * - 3e-5 (1)
+     - 75.1 / 72.8 / 68.8
+     - 0.0001 / 0.0002 / 0.0002
+     - 118.9 / 112.8 / 112.1
+     - 0 / 0 / 0
+   * - 1e-4 (7)
+     - 41.5 / 31.5 / 30.8
+     - 0.0003 / 0.0015 / 0.0020
+     - 109.8 / 94.4 / 92.0
+     - 0 / 0 / 0
+   * - 3e-4 (7)
+     - 27.0 / 21.6 / 23.5
+     - 2.0 / 1.0 / 0.005
+     - 32.1 / 38.0 / 84.7
+     - 2 / 3 / 0
+
+At 3e-4 every wrong decision went against an input of -1.5 to -4.8 mV, and
+the residue then moved by a whole LSB with the code. At 1e-4 the largest
+error is 0.002 LSB, so a 24-code mean at that setting stays within 0.05 LSB
+of the reference, and 1e-4 with rshunt is the setting for the agreement run.
+At xtrtol 1 d_cosim printed "XSPICE time is behind vtime" 54 to 108 times a
+setting, each time about 0.9 ps ahead of a rejected time point. The two
+tight runs thus carry a small timing error of the logic, which was not
+measured; the runs at xtrtol 7 print none.
+
+adc_sine ran at tt at three settings (``signoff sim diagnostics/floor.toml
+adc_sine -D reltol=X --corner tt_1p20V_27C``, design of commit 8fa8da1, 67 to
+69 conversions a run). The table gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - Corrected SNDR (dB)
+     - Plain SNDR (dB)
+     - Residue rms (LSB)
+     - Wrong decisions
+     - CPU (minutes)
+   * - 3e-5
+     - 72.38
+     - 65.73
+     - 0.272
+     - 0
+     - 54.2
+   * - 1e-4
+     - 72.55
+     - 64.29
+     - 0.267
+     - 1 (0.515 mV)
+     - 40.1
+   * - 3e-4
+     - 69.60
+     - 56.10
+     - 0.761
+     - 57
+     - 30.8
+
+Against the 3e-5 run, the corrected sequence of the 1e-4 run differs by
+0.0032 LSB rms, an in-band floor of 100.9 dB, and that of the 3e-4 run by
+0.0096 LSB rms (91.8 dB): the correction is blind to wrong decisions by
+construction, and at 3e-4 the figure falls through the residue variance,
+which its 57 wrong decisions raise from 0.27 to 0.76 LSB rms. The plain
+figure moved by 1.4 dB between 3e-5 and 1e-4, within its draw. adc_sine and
+adc_dc therefore run at reltol 1e-4 with rshunt. At 1e-4 one decision of
+adc_sine's 552 went against an input of 0.515 mV (0.07 LSB), just over the
+0.5 mV margin, where the 3e-5 run has none; its effect is in the residue
+variance of the figure. The row decisions holds adc_dc, which gave 0 at
+every corner.
+
+The top-plate scale of the correction is fitted on conversions whose plates
+stay above ground. At ff the four +1.0 V conversions of adc_dc missed the
+relation v_end - v_first = a (y - 128) by about 2 LSB, because their plates
+dip to -0.24 V and the off switches drain charge (note 20), and the first
+fit, over every conversion, refused the record. The power deck holds seven
+coded conversions, so the fit takes four or more.
