@@ -80,7 +80,7 @@ cost: cosim
 # diagnostics/crossings.toml, one run at a time, outside CI. Every run goes
 # ahead after a miss, and the target fails at the end if any run failed.
 CROSSINGS        := ss_1p08V_m40C ss_1p32V_m40C ff_1p08V_85C ss_rcbcs_1p20V_27C ff_rcwcs_1p20V_27C
-CROSSING_BENCHES := comparator startup ota_loop sampling impulse
+CROSSING_BENCHES := comparator startup ota_loop sampling impulse leak
 
 .PHONY: crossings
 crossings:
@@ -98,6 +98,17 @@ crossings:
 	  done; \
 	done; \
 	exit $$failed
+
+# adc_sine at the slow and fast corners, whole converter with the extracted
+# core, outside CI; about 40 CPU-minutes a run.
+SINE_CORNERS := ss_1p08V_m40C ff_1p32V_85C
+
+.PHONY: sine-corners
+sine-corners: cosim $(GDS)
+	for corner in $(SINE_CORNERS); do \
+	  signoff sim diagnostics/floor.toml adc_sine -D reltol=1e-4 --corner $$corner -j 1 \
+	    --out build/signoff/sine_$$corner || exit 1; \
+	done
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -65,7 +65,7 @@ stopn  topn     vcm      rst_top  0  topreset
 * Core
 * ==============================================================================
 
-xfilt  topp topn vcm ibias frst rs int fb sel vdd 0   flodex_filter
+xfilt  topp topn vcm ibias frst rs int fb sel trk ka kb vdd 0   flodex_filter
 
 * ==============================================================================
 * Phases
@@ -84,6 +84,12 @@ vfb    fb_s     0  pwl(0 0 {tfirst-5n} 0 {tfirst-4.9n} {vdd} {tfirst+35n} {vdd}
 +                      {tfirst+35.1n} 0 {tfirst+195n} 0) r={tfirst-5n}
 vsel   sel_s    0  pwl(0 0 {tfirst} 0 {tfirst+0.1n} {vdd} {tfirst+200n} {vdd}
 +                      {tfirst+200.1n} 0 {tfirst+400n} 0) r={tfirst}
+vtrk   trk_s    0  pwl(0 0 100n {vdd} {tfirst+40n} {vdd} {tfirst+40.1n} 0
++                      {tfirst+150n} 0 {tfirst+150.1n} {vdd} {tfirst+240n} {vdd}) r={tfirst+40n}
+vka    ka_s     0  pwl(0 0 {tfirst+325n} 0 {tfirst+325.1n} {vdd} {tfirst+345n} {vdd}
++                      {tfirst+345.1n} 0 {tfirst+725n} 0) r={tfirst+325n}
+vkb    kb_s     0  pwl(0 0 {tfirst+125n} 0 {tfirst+125.1n} {vdd} {tfirst+145n} {vdd}
++                      {tfirst+145.1n} 0 {tfirst+525n} 0) r={tfirst+125n}
 
 vrs    rs_s     0  pwl(0 0
 +   {ta+130n} 0 {ta+130.1n} {vdd} {ta+140n} {vdd} {ta+140.1n} 0
@@ -102,6 +108,9 @@ rfb    fb_s     fb       50
 rsel   sel_s    sel      50
 rrs    rs_s     rs       50
 rint   int_s    int      50
+rtrk   trk_s    trk      50
+rka    ka_s     ka       50
+rkb    kb_s     kb       50
 
 * Tolerances as in impulse.sp, where reltol 1e-3 with a 2 ns step limit read
 * the coefficients within 0.02 % of a run at 1e-4.

@@ -66,10 +66,10 @@ rinn   vinn_s   vinn     100
 xbias  vref ibias vcm vdd 0                                       flodex_bias
 xbtp   vinp gatep trk vdd 0                                       flodex_bootstrap
 xbtn   vinn gaten trk vdd 0                                       flodex_bootstrap
-xcdac  vinp vinn gatep gaten topp topn vref vcm conv rst_top
+xcdac  vinp vinn gatep gaten topp topn vref vcm conv rst_top trk
 +      dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vdd 0                      flodex_cdac
 xcmp   topp topn cmp_clk cmpp cmpn vdd 0                          flodex_comparator
-xfilt  topp topn vcm ibias frst rs int fb sel vdd 0               flodex_filter
+xfilt  topp topn vcm ibias frst rs int fb sel trk ka kb vdd 0      flodex_filter
 
 xwcp   cmpp     0        cparasitic c=5f
 xwcn   cmpn     0        cparasitic c=5f
@@ -95,6 +95,12 @@ vconv  conv_s   0  pwl(0 0 {tfirst+45n} 0 {tfirst+45.1n} {vdd} {tfirst+145n} {vd
 +                      {tfirst+145.1n} 0 {tfirst+245n} 0) r={tfirst+45n}
 vsel   sel_s    0  pwl(0 0 {tfirst} 0 {tfirst+0.1n} {vdd} {tfirst+200n} {vdd}
 +                      {tfirst+200.1n} 0 {tfirst+400n} 0) r={tfirst}
+
+* read-switch kicks, 5 ns either side of the read, for the C3 that sel reads
+vka    ka_s     0  pwl(0 0 {tfirst+325n} 0 {tfirst+325.1n} {vdd} {tfirst+345n} {vdd}
++                      {tfirst+345.1n} 0 {tfirst+725n} 0) r={tfirst+325n}
+vkb    kb_s     0  pwl(0 0 {tfirst+125n} 0 {tfirst+125.1n} {vdd} {tfirst+145n} {vdd}
++                      {tfirst+145.1n} 0 {tfirst+525n} 0) r={tfirst+125n}
 
 * comparator idle, a load on the top plates
 vclk   clk_s    0  0
@@ -128,6 +134,8 @@ rsel   sel_s    sel      50
 rclk   clk_s    cmp_clk  50
 rrs    rs_s     rs       50
 rint   int_s    int      50
+rka    ka_s     ka       50
+rkb    kb_s     kb       50
 
 * ==============================================================================
 * DAC code

@@ -59,7 +59,7 @@ Rlo    lo_src   code_lo  50
 Xbp    vinp  gatep  trk  vdd  vss  flodex_bootstrap
 Xbn    vinn  gaten  trk  vdd  vss  flodex_bootstrap
 
-Xcdac  vinp vinn gatep gaten topp topn vref vcm conv rst_top
+Xcdac  vinp vinn gatep gaten topp topn vref vcm conv rst_top trk
 +      code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_lo
 +      vdd vss flodex_cdac
 

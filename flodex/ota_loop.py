@@ -20,12 +20,15 @@ OUTPUTS = ("outp", "outn")
 CMFB = "cmfb"
 GATE_SUFFIX = "_gate"
 
-# Configurations by the levels of the filter's control pins
+# Configurations by the levels of the filter's control pins. trk is high
+# during the integration and the feedback drive, and the drive's pull-up
+# waits for its kick node, which follows trk.
 CONFIGURATIONS = {
-    "reset":       {"frst": 1, "rs": 0, "int": 0, "fb": 0, "sel": 1},
-    "integration": {"frst": 0, "rs": 0, "int": 1, "fb": 0, "sel": 1},
-    "drive":       {"frst": 0, "rs": 0, "int": 0, "fb": 1, "sel": 1},
+    "reset":       {"frst": 1, "rs": 0, "int": 0, "fb": 0, "sel": 1, "trk": 0, "ka": 0, "kb": 0},
+    "integration": {"frst": 0, "rs": 0, "int": 1, "fb": 0, "sel": 1, "trk": 1, "ka": 0, "kb": 0},
+    "drive":       {"frst": 0, "rs": 0, "int": 0, "fb": 1, "sel": 1, "trk": 1, "ka": 0, "kb": 0},
 }
+PINS = ["topp", "topn", "vcm", "ibias", "frst", "rs", "int", "fb", "sel", "trk", "ka", "kb", "vdd", "0"]
 RUNS = ("dm_voltage", "dm_current", "cm_voltage", "cm_current")
 POINTS_PER_DECADE = 20
 START_HZ = 1e3
@@ -247,8 +250,7 @@ def open_netlist(text):
 def deck(configuration, header, bias, opened, ports, internal, start=None, hold=True):
     levels = CONFIGURATIONS[configuration]
     sources = [f"v{pin:<6} {pin:<8} 0        {'{vdd}' if level else '0'}" for pin, level in levels.items()]
-    connections = " ".join(["topp", "topn", "vcm", "ibias", "frst", "rs", "int", "fb", "sel", "vdd", "0"]
-                           + ["sump", "sump_gate", "sumn", "sumn_gate", "cmfb", "cmfb_gate", "outp", "outn"])
+    connections = " ".join(PINS + ["sump", "sump_gate", "sumn", "sumn_gate", "cmfb", "cmfb_gate", "outp", "outn"])
 
     guesses = []
     for node, value in sorted((start or {}).items()):

@@ -8,7 +8,7 @@
 // vector stays within 32 bits. The CDAC makes the N-side levels from dp.
 module flodex_cosim (
     input  logic [3:0]  inputs,
-    output logic [25:0] outputs
+    output logic [27:0] outputs
 );
 
     flodex_sar sar (
@@ -16,6 +16,8 @@ module flodex_cosim (
         .rst_n     (inputs[2]),
         .cmp_p     (inputs[1]),
         .cmp_n     (inputs[0]),
+        .kick_a    (outputs[27]),
+        .kick_b    (outputs[26]),
         .trk       (outputs[25]),
         .rst_top   (outputs[24]),
         .fb        (outputs[23]),

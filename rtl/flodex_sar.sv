@@ -16,6 +16,8 @@ module flodex_sar (
     output logic       integrate,
     output logic       sel,
     output logic       cmp_clk,
+    output logic       kick_a,
+    output logic       kick_b,
     output logic [7:0] dp,
     output logic [7:0] code,
     output logic       valid
@@ -117,6 +119,20 @@ module flodex_sar (
             cmp_enable <= run && (slot >= 5'd4) && (slot <= 5'd11);
             if (slot == 5'd13)     clipped <= run && at_rail;
             else if (slot == 5'd0) clipped <= 1'b0;
+        end
+
+    // Kicks of the read-switch gates, 5 ns either side of the residue read,
+    // for C3A or C3B by sel and in every conversion, clipped or not, so each
+    // gate is taken below ground again at least every other conversion. A
+    // cleared conversion kicks both, so every gate is down before the first
+    // code.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
+            kick_a <= 1'b0;
+            kick_b <= 1'b0;
+        end else begin
+            kick_a <= run && (!sel || clearing) && (slot >= 5'd12) && (slot <= 5'd13);
+            kick_b <= run && (sel || clearing) && (slot >= 5'd12) && (slot <= 5'd13);
         end
 
     // Gated on the low phase of clk, so the enable never cuts a pulse.

@@ -22,7 +22,7 @@ xbias      vref ibias vcm vdd vss                       flodex_bias
 xtrkbuf    trk_buf trk vdd vss                          sg13g2_buf_2     ; trk feeds both bootstraps
 xbootp     vinp gatep trk_buf vdd vss                   flodex_bootstrap
 xbootn     vinn gaten trk_buf vdd vss                   flodex_bootstrap
-xcdac      vinp vinn gatep gaten topp topn vref vcm conv rst_top
+xcdac      vinp vinn gatep gaten topp topn vref vcm conv rst_top trk_buf
 +          dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vdd vss      flodex_cdac
 
 * ==============================================================================
@@ -37,7 +37,7 @@ xoutnbuf   outn_buf outn vdd vss                        sg13g2_buf_1
 * Residue filter
 * ==============================================================================
 
-xfilter    topp topn vcm ibias frst rs int fb sel vdd vss flodex_filter
+xfilter    topp topn vcm ibias frst rs int fb sel trk_buf ka kb vdd vss flodex_filter
 
 * ==============================================================================
 * Logic
@@ -52,14 +52,14 @@ xwoutn     outn_buf vss cparasitic c=5f
 ain        [clk_buf rst_n outp_buf outn_buf]
 +          [d_clk d_rst_n d_outp d_outn]                 flodex_in
 alogic     [d_clk d_rst_n d_outp d_outn]
-+          [d_trk d_rst_top d_fb d_conv d_frst d_rs d_int d_sel d_cmp_clk
++          [d_ka d_kb d_trk d_rst_top d_fb d_conv d_frst d_rs d_int d_sel d_cmp_clk
 +           d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0
 +           d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid]
 +                                                        flodex_logic
-aout       [d_trk d_rst_top d_fb d_conv d_frst d_rs d_int d_sel d_cmp_clk
+aout       [d_ka d_kb d_trk d_rst_top d_fb d_conv d_frst d_rs d_int d_sel d_cmp_clk
 +           d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0
 +           d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid]
-+          [trk rst_top fb conv frst rs int sel cmp_clk
++          [ka kb trk rst_top fb conv frst rs int sel cmp_clk
 +           dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 +           code7 code6 code5 code4 code3 code2 code1 code0 valid]
 +                                                        flodex_out

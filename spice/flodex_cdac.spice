@@ -2,7 +2,7 @@
 * flodex_cdac.spice  Differential 8-bit binary CDAC with switches
 * ------------------------------------------------------------------------------
 
-.subckt flodex_cdac vinp vinn gatep gaten topp topn vref vcm conv rst_top
+.subckt flodex_cdac vinp vinn gatep gaten topp topn vref vcm conv rst_top trk
 + dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vdd vss
 
 * ==============================================================================
@@ -194,8 +194,23 @@ XMcv2n  convi  convb  vss  vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1  as=0.51p  a
 
 XMtr1p  rstb  rst_top  vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  ; minimum inverter
 XMtr1n  rstb  rst_top  vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u  ; minimum inverter
-XMtr2p  rsti  rstb     vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u  ; 20 fF of switch gate and wire (gmid_pmos tt)
-XMtr2n  rsti  rstb     vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  ; 20 fF of switch gate and wire (gmid_nmos tt)
+XMtr2p  rstp  rstb     vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  ; minimum inverter
+XMtr2n  rstp  rstb     vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u  ; minimum inverter
+
+* kicked drive, as in the filter: the gate is pulled to about one threshold
+* by XMtw, then kicked below the plate when trk falls at 40 ns
+XMtk1p  trkb  trk      vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  ; minimum inverter
+XMtk1n  trkb  trk      vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1  as=0.051p  ad=0.051p  ps=0.98u  pd=0.98u  ; minimum inverter
+XMtk2p  kickt trkb     vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u  ; kick capacitor and wire
+XMtk2n  kickt trkb     vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  ; kick capacitor and wire
+XMtna   pult  rstp     pulm vss  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  ; pull-up pulse: rst_top and kickt
+XMtnb   pulm  kickt    vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  ; series pull-down
+XMtpa   pult  rstp     vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  ; parallel pull-up
+XMtpb   pult  kickt    vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  ; parallel pull-up
+XMtua   upt   pult     vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u  ; 20 fF of switch gate and wire
+XMtub   rsti  vss      upt  vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1  as=0.204p  ad=0.204p  ps=1.88u  pd=1.88u  ; cascode, keeps the pull-up within vdd of a kicked gate
+XMtw    vss   rstp     rsti vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u  pd=1.28u  ; pulls the gate to about one threshold
+XCkt    rsti  kickt    cap_cmim  w=3.45u l=3.45u ; 18 fF, -0.43 V at ff within vdd of the high plate
 
 XMtp    topp  rsti     vcm  vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; 4.2 kOhm at ss, leakage-limited
 XMtn    topn  rsti     vcm  vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1  as=0.34p   ad=0.34p   ps=2.68u  pd=2.68u  ; 4.2 kOhm at ss, leakage-limited
@@ -225,6 +240,8 @@ XWln   rln    vss  cparasitic  c=20f
 XWcb   convb  vss  cparasitic  c=30f
 XWci   convi  vss  cparasitic  c=30f
 XWrs   rsti   vss  cparasitic  c=10f
+XWkt   kickt  vss  cparasitic  c=5f
+XWtk   trk    vss  cparasitic  c=5f
 XWcm   vcm    vss  cparasitic  c=10f
 
 XWbp7  bp7  vss  cparasitic  c=20f

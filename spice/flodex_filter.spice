@@ -2,7 +2,7 @@
 * flodex_filter.spice  Second-order residue filter core
 * ------------------------------------------------------------------------------
 
-.subckt flodex_filter topp topn vcm ibias frst rs int fb sel vdd vss
+.subckt flodex_filter topp topn vcm ibias frst rs int fb sel trk ka kb vdd vss
 
 * ==============================================================================
 * Amplifier and capacitors
@@ -115,16 +115,16 @@ XMD2N  read_on rs_n    vss     vss   sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p a
 XMD2P  read_on rs_n    vdd     vdd   sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS width for equal edges
 XMD3N  int_on  int_n   vss     vss   sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 32 um of switch gate
 XMD3P  int_on  int_n   vdd     vdd   sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS width for equal edges
-XMD4N  fb_on   fb_n    vss     vss   sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 32 um of switch gate
-XMD4P  fb_on   fb_n    vdd     vdd   sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS width for equal edges
+XMD4N  fb_p    fb_n    vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; fb, three gates
+XMD4P  fb_p    fb_n    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
 XMD5N  sel_p   sel_n   vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; three gates
 XMD5P  sel_p   sel_n   vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
 
 * top-side read switches open two inverters after the summing-side ones
 XMD6N  read_d  read_on vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; delay stage
 XMD6P  read_d  read_on vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
-XMD7N  read_late read_d vss    vss   sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 8 um of switch gate
-XMD7P  read_late read_d vdd    vdd   sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS width for equal edges
+XMD7N  read_p  read_d  vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; read, three gates
+XMD7P  read_p  read_d  vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
 
 * ==============================================================================
 * Ping-pong gating
@@ -161,11 +161,75 @@ XMH6P  b_int   sel_p   b_intm  vdd   sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p a
 
 XMG7N  a_d     a_read  vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; delay stage
 XMG7P  a_d     a_read  vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
-XMG8N  a_late  a_d     vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 4 um of switch gate
-XMG8P  a_late  a_d     vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
+XMG8N  a_p     a_d     vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; C3A read, three gates
+XMG8P  a_p     a_d     vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
 XMH7N  b_d     b_read  vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; delay stage
 XMH7P  b_d     b_read  vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
-XMH8N  b_late  b_d     vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 4 um of switch gate
-XMH8P  b_late  b_d     vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
+XMH8N  b_p     b_d     vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; C3B read, three gates
+XMH8P  b_p     b_d     vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
+
+* ==============================================================================
+* Kicked gate drives
+* ==============================================================================
+* An off switch on a top plate conducts once the MSB trial takes the plate
+* below ground (to -0.24 V at ff), so its gate is taken below the plate. A
+* PMOS pulls the gate down to about one threshold, then the kick node falls
+* and a cmim kick capacitor takes the gate further down. The pull-up is a
+* cascoded PMOS whose gate pulse waits for the kick node, so the kick node
+* never rises under a gate that is already high. Every kick repeats each
+* conversion or every other one, whether or not the switch was used, so a
+* gate holds its level from the first conversion after reset and through
+* clipped conversions. kick_fb falls with trk 5 ns after the sampling
+* instant, kick_rd and kick_a or kick_b 5 ns after the residue read.
+
+XMI6N  trk_n   trk     vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; input inverter, one driver
+XMI6P  trk_n   trk     vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
+XMI7N  ka_n    ka      vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; input inverter, two drivers
+XMI7P  ka_n    ka      vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
+XMI8N  kb_n    kb      vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; input inverter, two drivers
+XMI8P  kb_n    kb      vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
+
+XMK1N  kick_fb trk_n   vss     vss   sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; kick node of fb_on
+XMK1P  kick_fb trk_n   vdd     vdd   sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS width for equal edges
+XMK2N  kick_a  ka_n    vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; kick node of a_late
+XMK2P  kick_a  ka_n    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
+XMK3N  kick_b  kb_n    vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; kick node of b_late
+XMK3P  kick_b  kb_n    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
+XMK4N  kick_rdm ka_n    vss     vss   sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; kick node of read_late, ka or kb
+XMK5N  kick_rd kb_n    kick_rdm vss   sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pull-down
+XMK4P  kick_rd ka_n    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; parallel pull-up
+XMK5P  kick_rd kb_n    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; parallel pull-up
+XMNFA  pu_F    fb_p    pum_F   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pull-up pulse of fb_on: fb_p and kick_fb
+XMNFB  pum_F   kick_fb vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series pull-down
+XMPFA  pu_F    fb_p    vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-up
+XMPFB  pu_F    kick_fb vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-up
+XMUFA  up_F    pu_F    vdd     vdd   sg13_lv_pmos w=8u   l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 32 um of switch gate
+XMUFB  fb_on   vss     up_F    vdd   sg13_lv_pmos w=8u   l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; cascode, keeps the pull-up within vdd of a kicked gate
+XMWF   vss     fb_p    fb_on   vdd   sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; pulls the gate to about one threshold before the kick
+XCKF   fb_on   kick_fb cap_cmim w=7.3u l=7.3u   ; 82 fF, -0.43 V at ff within vdd of the high plate
+XMNRA  pu_R    read_p  pum_R   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pull-up pulse of read_late: read_p and kick_rd
+XMNRB  pum_R   kick_rd vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series pull-down
+XMPRA  pu_R    read_p  vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-up
+XMPRB  pu_R    kick_rd vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-up
+XMURA  up_R    pu_R    vdd     vdd   sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 8 um of switch gate
+XMURB  read_late vss     up_R    vdd   sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, keeps the pull-up within vdd of a kicked gate
+XMWR   vss     read_p  read_late vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls the gate to about one threshold before the kick
+XCKR   read_late kick_rd cap_cmim w=3.85u l=3.85u ; 23 fF, as XCKF
+XMNAA  pu_A    a_p     pum_A   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pull-up pulse of a_late: a_p and kick_a
+XMNAB  pum_A   kick_a  vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series pull-down
+XMPAA  pu_A    a_p     vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-up
+XMPAB  pu_A    kick_a  vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-up
+XMUAA  up_A    pu_A    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 4 um of switch gate
+XMUAB  a_late  vss     up_A    vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode, keeps the pull-up within vdd of a kicked gate
+XMWA   vss     a_p     a_late  vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls the gate to about one threshold before the kick
+XCKA   a_late  kick_a  cap_cmim w=2.85u l=2.85u ; 12 fF, as XCKF
+XMNBA  pu_B    b_p     pum_B   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pull-up pulse of b_late: b_p and kick_b
+XMNBB  pum_B   kick_b  vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series pull-down
+XMPBA  pu_B    b_p     vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-up
+XMPBB  pu_B    kick_b  vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-up
+XMUBA  up_B    pu_B    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 4 um of switch gate
+XMUBB  b_late  vss     up_B    vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode, keeps the pull-up within vdd of a kicked gate
+XMWB   vss     b_p     b_late  vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls the gate to about one threshold before the kick
+XCKB   b_late  kick_b  cap_cmim w=2.85u l=2.85u ; 12 fF, as XCKF
 
 .ends flodex_filter

@@ -7,7 +7,7 @@
 *     p2 = 10 MHz
 *   common mode: 31.6 / ((1 + s/p1) (1 + s/p2)), p1 = 1 MHz, p2 = 50 MHz
 
-.subckt flodex_filter topp topn vcm ibias frst rs int fb sel vdd vss
+.subckt flodex_filter topp topn vcm ibias frst rs int fb sel trk ka kb vdd vss
 XMDP   xp       sump     vss      vss    sg13_lv_pmos gm=1m cg=15.9155p
 R1P    xp       vss      100k
 C1P    xp       vss      15.9155p

@@ -14,7 +14,7 @@ XMON   outn    foldn   vdd     vdd   sg13_lv_pmos w=8u l=0.35u ng=2
 XCAP   outp    capa    cap_cmim w=5.7u l=5.7u
 .ends small_ota
 
-.subckt flodex_filter topp topn vcm ibias frst rs int fb sel vdd vss
+.subckt flodex_filter topp topn vcm ibias frst rs int fb sel trk ka kb vdd vss
 xota   sumn    sump    outp    outn    vcm     ibias   rst_on  vdd     vss     small_ota
 XCFP   sump    outp    cap_cmim w=16.01u l=16.01u
 XCFN   sumn    outn    cap_cmim w=16.01u l=16.01u
