@@ -48,13 +48,15 @@ KICKED = {
 }
 KICK_COLUMNS = ["time", "vdd"] + sorted(set(KICKED) | {net for nets in KICKED.values() for net in nets})
 
-# A stress counts when it is held for 1 ns, as in the sampling bench. After
-# the scale step of a hold the plates leave the range of a conversion (the
-# unresolved 0x80 meets the next input at 150 ns), so the stress is not read
-# from each step to the end of the top reset that follows.
+# A stress counts when it is held for 1 ns, as in the sampling bench, and
+# while the gate is below ground: driven high, a kicked gate is an ordinary
+# switch drive to vdd. After the scale step of a hold the plates leave the
+# range of a conversion (the unresolved 0x80 meets the next input at 150 ns,
+# and the top reset is slow at ss), so the stress is not read from each step
+# to the end of tracking in the conversion after it.
 HELD = 1e-9
 GRID = 0.5e-9
-AFTER_HOLD = 60e-9
+AFTER_HOLD = 110e-9
 
 
 class Hold(NamedTuple):
@@ -162,7 +164,8 @@ def kick_stress(table, skipped=()):
     """Largest held voltage from a kicked gate to a terminal of its devices, and the
     largest held reverse bias of the PMOS drains on it, with the terminal of the worst.
 
-    Samples inside the (start, end) spans of skipped count as zero stress.
+    Samples inside the (start, end) spans of skipped, and samples with the
+    gate at or above ground, count as zero stress.
     """
     time = table["time"]
     kept = np.ones(time.size, dtype=bool)
@@ -173,7 +176,8 @@ def kick_stress(table, skipped=()):
     for gate, terminals in KICKED.items():
         for terminal in terminals + ["0"]:
             other = table[terminal] if terminal != "0" else np.zeros_like(time)
-            peak = held_peak(time, np.where(kept, np.abs(table[gate] - other), 0.0))
+            kicked = kept & (table[gate] < 0)
+            peak = held_peak(time, np.where(kicked, np.abs(table[gate] - other), 0.0))
             if worst is None or peak > worst:
                 worst, where = peak, f"{gate} to {terminal}"
         reverse = held_peak(time, np.where(kept, table["vdd"] - table[gate], 0.0))

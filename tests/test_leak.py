@@ -78,6 +78,15 @@ def write_run(folder, holds, step=True, drop=None, log="Simulation executed from
     (folder / leak.TABLE_FILE).write_text("\n".join(lines) + "\n")
     (folder / leak.LOG_FILE).write_text(log)
 
+    # kicked gates at -0.3 V, every other net at vcm
+    kick = {name: np.full(time.size, VCM) for name in leak.KICK_COLUMNS[1:]}
+    kick["vdd"] = np.full(time.size, VDD)
+    for gate in leak.KICKED:
+        kick[gate] = np.full(time.size, -0.3)
+    lines = [" ".join(leak.KICK_COLUMNS)]
+    lines += [" ".join(f"{value: .10e}" for value in row) for row in zip(time, *kick.values())]
+    (folder / leak.KICK_FILE).write_text("\n".join(lines) + "\n")
+
 
 def run(folder, capsys):
     status = leak.main(["--run-dir", str(folder), "--vdd", str(VDD)])
@@ -161,6 +170,22 @@ def test_missing_table_fails(tmp_path, capsys):
     assert_fails(tmp_path, capsys)
 
 
+def test_known_run_prints_the_kick_stress(tmp_path, capsys):
+    write_run(tmp_path, [("topp", 1.5, 0.05), ("topn", 0.25, 0.03)])
+    status, printed = run(tmp_path, capsys)
+    assert status == 0
+    assert printed["kick_stress_v"] == pytest.approx(0.6, abs=1e-6)
+    assert printed["kick_junction_v"] == pytest.approx(VDD + 0.3, abs=1e-6)
+
+
+def test_missing_kick_table_fails(tmp_path, capsys):
+    write_run(tmp_path, [("topp", 1.5, 0.05), ("topn", 0.25, 0.03)])
+    (tmp_path / leak.KICK_FILE).unlink()
+    status, printed = run(tmp_path, capsys)
+    assert status != 0
+    assert "leak_lsb" not in printed
+
+
 def test_missing_log_fails(tmp_path, capsys):
     write_run(tmp_path, [("topp", 1.5, 0.0), ("topn", 0.25, 0.0)])
     (tmp_path / leak.LOG_FILE).unlink()
@@ -193,3 +218,57 @@ def test_no_run_folder_fails(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         leak.main([])
     assert stop.value.code != 0
+
+
+# ==============================================================================
+# Stress on the kicked gates
+# ==============================================================================
+
+def kick_table(gate_level, plate_level, width, where=("xfilt.a_late", "topn")):
+    """Every net at 0.3 V, vdd at VDD, and one gate and one terminal held at given levels."""
+    time = np.arange(0, 100e-9, GRID)
+    table = {name: np.full(time.size, 0.3) for name in leak.KICK_COLUMNS}
+    table["time"] = time
+    table["vdd"] = np.full(time.size, VDD)
+    gate, terminal = where
+    inside = (time >= 40e-9) & (time < 40e-9 + width)
+    table[gate] = np.where(inside, gate_level, 0.3)
+    table[terminal] = np.where(inside, plate_level, 0.3)
+    return table
+
+
+def test_held_stress_reads_gate_to_terminal():
+    stress, where, junction = leak.kick_stress(kick_table(-0.4, 0.8, 5e-9))
+    assert stress == pytest.approx(1.2, abs=1e-9)
+    assert where == "xfilt.a_late to topn"
+    assert junction == pytest.approx(VDD + 0.4, abs=1e-9)
+
+
+def test_stress_shorter_than_the_hold_does_not_count():
+    stress, _, _ = leak.kick_stress(kick_table(-0.4, 0.8, 0.6e-9))
+    assert stress < 0.8
+
+
+def test_worst_gate_is_picked_in_either_order():
+    first = kick_table(-0.4, 0.8, 5e-9, ("xfilt.fb_on", "topp"))
+    second = kick_table(-0.2, 0.8, 5e-9, ("xcdac.rsti", "topn"))
+    for one, other in ((first, second), (second, first)):
+        table = dict(one)
+        for name in ("xcdac.rsti", "topn") if one is first else ("xfilt.fb_on", "topp"):
+            table[name] = other[name]
+        stress, where, _ = leak.kick_stress(table)
+        assert stress == pytest.approx(1.2, abs=1e-9)
+        assert where == "xfilt.fb_on to topp"
+
+
+def test_gate_above_ground_and_skipped_spans_do_not_count():
+    assert leak.kick_stress(kick_table(0.1, 1.2, 5e-9))[0] < 1.2
+    stress, _, _ = leak.kick_stress(kick_table(-0.4, 0.8, 5e-9), skipped=[(35e-9, 50e-9)])
+    assert stress < 1.0
+
+
+def test_kick_table_without_a_gate_fails():
+    table = kick_table(-0.4, 0.8, 5e-9)
+    del table["xfilt.b_late"]
+    with pytest.raises(KeyError):
+        leak.kick_stress(table)
