@@ -86,10 +86,12 @@ vsel   sel_s    0  pwl(0 0 {tfirst} 0 {tfirst+0.1n} {vdd} {tfirst+200n} {vdd}
 +                      {tfirst+200.1n} 0 {tfirst+400n} 0) r={tfirst}
 vtrk   trk_s    0  pwl(0 0 100n {vdd} {tfirst+40n} {vdd} {tfirst+40.1n} 0
 +                      {tfirst+150n} 0 {tfirst+150.1n} {vdd} {tfirst+240n} {vdd}) r={tfirst+40n}
-vka    ka_s     0  pwl(0 0 {tfirst+325n} 0 {tfirst+325.1n} {vdd} {tfirst+345n} {vdd}
-+                      {tfirst+345.1n} 0 {tfirst+725n} 0) r={tfirst+325n}
+vka    ka_s     0  pwl(0 0 {tfirst+150n} 0 {tfirst+150.1n} {vdd} {tfirst+240n} {vdd}
++                      {tfirst+240.1n} 0 {tfirst+325n} 0 {tfirst+325.1n} {vdd} {tfirst+345n} {vdd}
++                      {tfirst+345.1n} 0 {tfirst+550n} 0) r={tfirst+150n}
 vkb    kb_s     0  pwl(0 0 {tfirst+125n} 0 {tfirst+125.1n} {vdd} {tfirst+145n} {vdd}
-+                      {tfirst+145.1n} 0 {tfirst+525n} 0) r={tfirst+125n}
++                      {tfirst+145.1n} 0 {tfirst+350n} 0 {tfirst+350.1n} {vdd} {tfirst+440n} {vdd}
++                      {tfirst+440.1n} 0 {tfirst+525n} 0) r={tfirst+125n}
 
 vrs    rs_s     0  pwl(0 0
 +   {ta+130n} 0 {ta+130.1n} {vdd} {ta+140n} {vdd} {ta+140.1n} 0

@@ -89,11 +89,14 @@ vconv  conv_s   0  pwl(0 0 {tfirst+45n} 0 {tfirst+45.1n} {vdd} {tfirst+145n} {vd
 vsel   sel_s    0  pwl(0 0 {tfirst} 0 {tfirst+0.1n} {vdd} {tfirst+200n} {vdd}
 +                      {tfirst+200.1n} 0 {tfirst+400n} 0) r={tfirst}
 
-* read-switch kicks, 5 ns either side of the read, for the C3 that sel reads
-vka    ka_s     0  pwl(0 0 {tfirst+325n} 0 {tfirst+325.1n} {vdd} {tfirst+345n} {vdd}
-+                      {tfirst+345.1n} 0 {tfirst+725n} 0) r={tfirst+325n}
+* read-switch kicks: 5 ns either side of the read for the C3 that sel reads,
+* and with trk for the C3 that the conversion integrates
+vka    ka_s     0  pwl(0 0 {tfirst+150n} 0 {tfirst+150.1n} {vdd} {tfirst+240n} {vdd}
++                      {tfirst+240.1n} 0 {tfirst+325n} 0 {tfirst+325.1n} {vdd} {tfirst+345n} {vdd}
++                      {tfirst+345.1n} 0 {tfirst+550n} 0) r={tfirst+150n}
 vkb    kb_s     0  pwl(0 0 {tfirst+125n} 0 {tfirst+125.1n} {vdd} {tfirst+145n} {vdd}
-+                      {tfirst+145.1n} 0 {tfirst+525n} 0) r={tfirst+125n}
++                      {tfirst+145.1n} 0 {tfirst+350n} 0 {tfirst+350.1n} {vdd} {tfirst+440n} {vdd}
++                      {tfirst+440.1n} 0 {tfirst+525n} 0) r={tfirst+125n}
 
 * comparator idle, a load on the top plates
 vclk   clk_s    0  0

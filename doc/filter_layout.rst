@@ -29,12 +29,23 @@ every group is centred on the array's middle row and within half a pitch of
 its middle column (CF within 0.71). The rest of the core sits to the right:
 the OTA above the band and the logic below it.
 
+The rows below the band are, from the top, the feedback and reset switches
+(L1), the drive resistors (L2), the kicked gate drives (K1 to K3) and the
+phase logic (L3, L4). K1 holds the NMOS of the kick logic and K2 its PMOS,
+among them the cascoded pull-up of each kicked gate (fb_on, read_late,
+a_late, b_late) and the PMOS that takes it to about one threshold before its
+kick. These gates go below ground, where an NMOS junction would conduct, so
+they touch only the switch gates, their kick capacitors and PMOS diffusion in
+the vdd n-well. They are drawn on the sources of the K2 PMOS, which face the
+four kick capacitors in K3 across one channel. The drives sit under L2, as
+near the switches they drive as the floorplan allows.
+
 The wiring is layered. Devices use Metal1, every pin reaches its channel on a
 Metal2 stub, channels carry one Metal3 track per net, and Metal4 risers join a
-net's channels. Summing-side, supply, moving and logic nets are ordered in
-that sequence in every channel with a free line between groups, and the
-critical nets and the C3 plates get free lines on both sides. No riser passes
-under a MIM plate.
+net's channels. Summing-side, supply, moving, logic and kicked gate nets are
+ordered in that sequence in every channel with a free line between groups.
+The critical nets, the C3 plates and the kicked gates get free lines on both
+sides. No riser passes under a MIM plate.
 
 The table lists the matched pairs.
 
@@ -103,8 +114,11 @@ extracted coefficients.
 ==========
 
 The table gives the figures of ``signoff run -j 2 signoff/filter.toml`` on
-the working tree based on commit e981194, which passed drc, lvs, pex, spec and
-its planted fault (lvs fails when one C1 unit is moved into C3A in the map).
+the working tree based on commit 735dc59, which ended SIGNOFF PASS. drc found
+no violation, lvs matched 223 devices (119 NMOS, 79 PMOS, 20 cap_cmim and
+5 rppd) and 14 ports, and the planted fault was caught (lvs fails when one C1
+unit is moved into C3A in the map). The schematic row comes from ``signoff sim
+-j 2 signoff/filter.toml filter_core --schematic`` on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -115,20 +129,29 @@ its planted fault (lvs fails when one C1 unit is moved into C3A in the map).
      - ss_1p08V_m40C
      - ff_1p32V_85C
    * - core_coefficient_2 (filter_core.g1, 1.96 to 2.04)
-     - 1.9874
-     - 1.9909
-     - 1.9824
+     - 1.9883
+     - 1.9942
+     - 1.9834
+   * - filter_core.g1 on the schematic
+     - 2.0070
+     - 2.0096
+     - 2.0034
+   * - cell size
+     - 193.5 um x 285.2 um
+     -
+     -
    * - area
-     - 45,518 um2
+     - 55,167 um2
      -
      -
    * - extracted wiring, all nets
-     - 1,655 fF
+     - 2,041 fF
      -
      -
 
-The table gives the extracted wiring capacitance of the critical nets, from
-the same run, coupling to every other net included.
+The table gives the extracted wiring capacitance of the critical nets, summed
+from the Cw elements of the same run's extracted netlist, coupling to every
+other net included.
 
 .. list-table::
    :header-rows: 1
@@ -138,22 +161,51 @@ the same run, coupling to every other net included.
      - P side (fF)
      - N side (fF)
    * - sump, sumn
-     - 48.6
-     - 44.4
+     - 49.4
+     - 45.0
    * - outp, outn
-     - 68.8
-     - 69.2
+     - 68.9
+     - 69.9
    * - topp, topn
      - 22.6
      - 16.7
+
+The table gives the wiring of the kicked gates, summed in the same way, beside
+their kick capacitors. The filter schematic carries no wiring load on these
+nets, so the drawn kick of read_late, a_late and b_late is shallower than on
+the schematic. The kick depth of the extracted core was not measured.
+read_late, a_late and b_late run the width of the band to reach their
+switches, and a_late and b_late share 5.7 fF with each other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - Wiring (fF)
+     - Kick capacitor (fF)
+   * - fb_on
+     - 12.5
+     - 82 (XCKF)
+   * - read_late
+     - 19.6
+     - 23 (XCKR)
+   * - a_late
+     - 23.6
+     - 12 (XCKA)
+   * - b_late
+     - 25.5
+     - 12 (XCKB)
 
 The table gives the impulse coefficients of the extracted core in the whole
 loop (worse parity). They come from ``signoff sim ... impulse --corner NAME
 --samples 0`` on a copy of signoff/flodex.toml that gives flodex_filter its
 layout key, with a copy of bench/impulse.sp that leaves out the
-feedback-switch probe. bench/impulse.sp itself stops on an extracted core,
-because the probe @n.xfilt.xmfbp.nsg13_lv_nmos[gds] names a schematic device,
-which extraction renumbers.
+feedback-switch probe. They were made on the layout of commit e981194, before
+the kicked gate drives, and have not been rerun on the present layout.
+bench/impulse.sp itself stops on an extracted core, because the probe
+@n.xfilt.xmfbp.nsg13_lv_nmos[gds] names a schematic device, which extraction
+renumbers.
 
 .. list-table::
    :header-rows: 1

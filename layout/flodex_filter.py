@@ -364,7 +364,10 @@ def mim_item(pcells, device):
     cell = gdstk.Cell(device.name)
     cell.add(gdstk.Reference(pcell, (x0, y0)))
     x_top = nearest(points(width, 0), x0 + device.w / 2, [])
-    x_bottom = nearest(points(width, 1), x0 + 0.3, [])
+    # On a small plate the nearest stub position would put the bottom strap
+    # onto the top plate's Metal5 landing, so it stays three stub steps away.
+    clear = [x for x in points(width, 1) if abs(x - x_top) > 2 * GRID]
+    x_bottom = nearest(clear, x0 + 0.3, [])
     # top plate: TopMetal1 tab past the plate, TopVia1 onto a Metal5 landing
     rect(cell, TOPMETAL1, x_top - 0.82, 0.0, x_top + 0.82, y0 + 1.5)
     rect(cell, METAL5, x_top - 0.5, 0.0, x_top + 0.5, 1.9)
@@ -899,12 +902,26 @@ UPPER = [
         "ota.XCCP", "ota.XCCN", "ota.XCAP", "ota.XCAN", "ota.XCBP", "ota.XCBN"]),
 ]
 
+# The kicked gates (fb_on, read_late, a_late, b_late) go below ground and
+# must touch no NMOS diffusion, so they are drawn on the sources of the K2
+# PMOS, which face the kick capacitors (K3, flipped to turn its plate stubs
+# up) across one channel. K1 and K2 face each other across the channel of
+# the kick logic, so its nets are drawn once.
 LOWER = [
     ("L1", "nmos", False, False, [
         "XMFRP", "XMFRN", "XMFBP~", "XMFBN~",
         "ota.XMA1", "ota.XMA2", "ota.XMA3", "ota.XMA4", "ota.XMA5", "ota.XMA6",
         "ota.XMB1", "ota.XMB2", "ota.XMB3", "ota.XMB4", "ota.XMB5", "ota.XMB6"]),
     ("L2", "res", False, False, ["XRDP", "XRDN"]),
+    ("K1", "nmos", True, True, [
+        "XMNFA", "XMNFB~", "XMNRA", "XMNRB~", "XMNAA", "XMNAB~", "XMNBA", "XMNBB~",
+        "XMI6N", "XMK1N", "XMI7N", "XMK2N", "XMK4N~", "XMK5N", "XMI8N", "XMK3N"]),
+    ("K2", "pmos", False, True, [
+        "XMUFA", "XMUFB~", "XMWF", "XMURA", "XMURB~", "XMWR",
+        "XMUAA", "XMUAB~", "XMWA", "XMUBA", "XMUBB~", "XMWB",
+        "XMPFA", "XMPFB", "XMPRA", "XMPRB", "XMPAA", "XMPAB", "XMPBA", "XMPBB",
+        "XMI6P", "XMK1P", "XMI7P", "XMK2P", "XMK4P", "XMK5P", "XMI8P", "XMK3P"]),
+    ("K3", "cap", True, False, ["XCKF", "XCKR", "XCKA", "XCKB"]),
     ("L3", "nmos", False, True, [
         "XMD1N", "XMD2N", "XMD3N", "XMD4N", "XMD5N", "XMD6N", "XMD7N",
         "XMG1N", "XMG2N", "XMH1N", "XMH2N", "XMG3N", "XMG4N", "XMH3N", "XMH4N",
@@ -921,13 +938,15 @@ LOWER = [
         "ota.XMI3P", "ota.XMI4P", "ota.XMI5P", "ota.XMI6P"]),
 ]
 
-# Track order in a channel: summing-side nets, supplies, moving nets, then
-# the logic, with a free line between groups, so a top-plate track never runs
-# beside a summing node.
+# Track order in a channel: summing-side nets, supplies, moving nets, the
+# logic, then the kicked gates, with a free line between groups, so a
+# top-plate track never runs beside a summing node and a kicked gate lies
+# farthest from them.
 SUMMING = {"sump", "sumn", "c12sp", "c12sn", "c3asp", "c3asn", "c3bsp", "c3bsn"}
 MOVING = {"topp", "topn", "c12tp", "c12tn", "c3atp", "c3atn", "c3btp", "c3btn",
           "outp", "outn", "drivep", "driven"}
 QUIET = {"vss", "vcm", "vdd"}
+KICKED = {"fb_on", "read_late", "a_late", "b_late"}
 
 
 def rank(net):
@@ -937,18 +956,23 @@ def rank(net):
         return 1
     if net in MOVING:
         return 2
+    if net in KICKED:
+        return 4
     return 3
 
 
-# nets with a free line on both sides and their risers 2 um from any other
+# Nets with a free line on both sides and their risers 2 um from any other.
+# A kicked gate floats after its kick, and a long neighbour (another kicked
+# gate along the band included) would take a share of it.
 APART = {"sump", "sumn", "outp", "outn", "topp", "topn",
          "c12tp", "c12tn", "c3atp", "c3atn", "c3btp", "c3btn",
-         "c3asp", "c3asn", "c3bsp", "c3bsn"}
+         "c3asp", "c3asn", "c3bsp", "c3bsn"} | KICKED
 
 # nets whose risers are placed first, nearest their tracks
 FIRST = ["sump", "sumn", "outp", "outn", "topp", "topn",
          "c12sp", "c12sn", "c3asp", "c3asn", "c3bsp", "c3bsn",
-         "c12tp", "c12tn", "c3atp", "c3atn", "c3btp", "c3btn"]
+         "c12tp", "c12tn", "c3atp", "c3atn", "c3btp", "c3btn",
+         "fb_on", "read_late", "a_late", "b_late"]
 
 
 def make_item(pcells, devices, entry, gate_up):

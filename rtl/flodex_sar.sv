@@ -121,19 +121,30 @@ module flodex_sar (
             else if (slot == 5'd0) clipped <= 1'b0;
         end
 
-    // Kicks of the read-switch gates, 5 ns either side of the residue read,
-    // for C3A or C3B by sel and in every conversion, clipped or not, so each
-    // gate is taken below ground again at least every other conversion. A
-    // cleared conversion kicks both, so every gate is down before the first
-    // code.
+    // Kicks of the read-switch gates. Each C3 gate is kicked 5 ns after its
+    // own read (kick pulse 125 to 145 ns), and again on trk in the conversion
+    // that integrates it, when it holds nothing (150 to 240 ns), so both gates
+    // are fresh in every search. The read of C1 and C2 takes either pulse. A
+    // cleared conversion kicks both.
+    logic integrated;
+    logic read_kick_a;
+    logic read_kick_b;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                  integrated <= 1'b0;
+        else if (next_slot == 5'd15) integrated <= sel;
+
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
-            kick_a <= 1'b0;
-            kick_b <= 1'b0;
+            read_kick_a <= 1'b0;
+            read_kick_b <= 1'b0;
         end else begin
-            kick_a <= run && (!sel || clearing) && (slot >= 5'd12) && (slot <= 5'd13);
-            kick_b <= run && (sel || clearing) && (slot >= 5'd12) && (slot <= 5'd13);
+            read_kick_a <= run && (!sel || clearing) && (slot >= 5'd12) && (slot <= 5'd13);
+            read_kick_b <= run && (sel || clearing) && (slot >= 5'd12) && (slot <= 5'd13);
         end
+
+    assign kick_a = read_kick_a || (run && trk && integrated);
+    assign kick_b = read_kick_b || (run && trk && !integrated);
 
     // Gated on the low phase of clk, so the enable never cuts a pulse.
     assign cmp_clk = clk & cmp_enable;

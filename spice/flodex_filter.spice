@@ -180,7 +180,8 @@ XMH8P  b_p     b_d     vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p a
 * conversion or every other one, whether or not the switch was used, so a
 * gate holds its level from the first conversion after reset and through
 * clipped conversions. kick_fb falls with trk 5 ns after the sampling
-* instant, kick_rd and kick_a or kick_b 5 ns after the residue read.
+* instant. kick_a and kick_b fall 5 ns after the read of their C3 and again
+* with trk in the conversion that integrates it, and kick_rd follows both.
 
 XMI6N  trk_n   trk     vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; input inverter, one driver
 XMI6P  trk_n   trk     vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width for equal edges
@@ -206,7 +207,7 @@ XMPFB  pu_F    kick_fb vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p a
 XMUFA  up_F    pu_F    vdd     vdd   sg13_lv_pmos w=8u   l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 32 um of switch gate
 XMUFB  fb_on   vss     up_F    vdd   sg13_lv_pmos w=8u   l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; cascode, keeps the pull-up within vdd of a kicked gate
 XMWF   vss     fb_p    fb_on   vdd   sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; pulls the gate to about one threshold before the kick
-XCKF   fb_on   kick_fb cap_cmim w=7.3u l=7.3u   ; 82 fF, -0.43 V at ff within vdd of the high plate
+XCKF   fb_on   kick_fb cap_cmim w=7.95u l=7.95u ; 97 fF, -0.43 V at ff on the drawn core, within vdd of the high plate
 XMNRA  pu_R    read_p  pum_R   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pull-up pulse of read_late: read_p and kick_rd
 XMNRB  pum_R   kick_rd vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series pull-down
 XMPRA  pu_R    read_p  vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-up
@@ -214,7 +215,7 @@ XMPRB  pu_R    kick_rd vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p a
 XMURA  up_R    pu_R    vdd     vdd   sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 8 um of switch gate
 XMURB  read_late vss     up_R    vdd   sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, keeps the pull-up within vdd of a kicked gate
 XMWR   vss     read_p  read_late vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls the gate to about one threshold before the kick
-XCKR   read_late kick_rd cap_cmim w=3.85u l=3.85u ; 23 fF, as XCKF
+XCKR   read_late kick_rd cap_cmim w=4.85u l=4.85u ; 36 fF, as XCKF, with 20 fF of wiring on read_late
 XMNAA  pu_A    a_p     pum_A   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pull-up pulse of a_late: a_p and kick_a
 XMNAB  pum_A   kick_a  vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series pull-down
 XMPAA  pu_A    a_p     vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-up
@@ -222,7 +223,7 @@ XMPAB  pu_A    kick_a  vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p a
 XMUAA  up_A    pu_A    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 4 um of switch gate
 XMUAB  a_late  vss     up_A    vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode, keeps the pull-up within vdd of a kicked gate
 XMWA   vss     a_p     a_late  vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls the gate to about one threshold before the kick
-XCKA   a_late  kick_a  cap_cmim w=2.85u l=2.85u ; 12 fF, as XCKF
+XCKA   a_late  kick_a  cap_cmim w=6.1u l=6.1u   ; 57 fF, -0.5 V at ff, so frst rising at 45 ns leaves it below -0.4 V
 XMNBA  pu_B    b_p     pum_B   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pull-up pulse of b_late: b_p and kick_b
 XMNBB  pum_B   kick_b  vss     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; series pull-down
 XMPBA  pu_B    b_p     vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-up
@@ -230,6 +231,6 @@ XMPBB  pu_B    kick_b  vdd     vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p a
 XMUBA  up_B    pu_B    vdd     vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 4 um of switch gate
 XMUBB  b_late  vss     up_B    vdd   sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode, keeps the pull-up within vdd of a kicked gate
 XMWB   vss     b_p     b_late  vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls the gate to about one threshold before the kick
-XCKB   b_late  kick_b  cap_cmim w=2.85u l=2.85u ; 12 fF, as XCKF
+XCKB   b_late  kick_b  cap_cmim w=5.9u l=5.9u   ; 53 fF, as XCKA with the longer wiring of b_late
 
 .ends flodex_filter
