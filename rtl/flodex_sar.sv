@@ -16,6 +16,8 @@ module flodex_sar (
     output logic       integrate,
     output logic       sel,
     output logic       cmp_clk,
+    output logic       kick_a,
+    output logic       kick_b,
     output logic [7:0] dp,
     output logic [7:0] code,
     output logic       valid
@@ -118,6 +120,31 @@ module flodex_sar (
             if (slot == 5'd13)     clipped <= run && at_rail;
             else if (slot == 5'd0) clipped <= 1'b0;
         end
+
+    // Kicks of the read-switch gates. Each C3 gate is kicked 5 ns after its
+    // own read (kick pulse 125 to 145 ns), and again on trk in the conversion
+    // that integrates it, when it holds nothing (150 to 240 ns), so both gates
+    // are fresh in every search. The read of C1 and C2 takes either pulse. A
+    // cleared conversion kicks both.
+    logic integrated;
+    logic read_kick_a;
+    logic read_kick_b;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                  integrated <= 1'b0;
+        else if (next_slot == 5'd15) integrated <= sel;
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
+            read_kick_a <= 1'b0;
+            read_kick_b <= 1'b0;
+        end else begin
+            read_kick_a <= run && (!sel || clearing) && (slot >= 5'd12) && (slot <= 5'd13);
+            read_kick_b <= run && (sel || clearing) && (slot >= 5'd12) && (slot <= 5'd13);
+        end
+
+    assign kick_a = read_kick_a || (run && trk && integrated);
+    assign kick_b = read_kick_b || (run && trk && !integrated);
 
     // Gated on the low phase of clk, so the enable never cuts a pulse.
     assign cmp_clk = clk & cmp_enable;
