@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from flodex.converter import (CODE_BITS, DAC_BITS, HANDOVERS, codes_at_valid, co
                               conversion_readings, lowest_plates, phase_gaps, wrong_decisions)
 from flodex.residue import HISTORY, corrected, corrected_sndr, residues
 from flodex.spectrum import sndr_db
-from flodex.waveform import read_table
+from flodex.waveform import read_table, run_arguments
 
 PREFIX = "xadc."
 PHASES = ["rst_top", "fb", "trk_buf", "conv", "frst", "rs", "int"]
@@ -152,11 +151,7 @@ def codes(run_dir, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a whole-converter run")
     parser.add_argument("bench", choices=["sine", "step", "codes"])
-    parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    args = parser.parse_args(argv)
-    if args.run_dir is None or args.vdd is None:
-        parser.error("needs --run-dir and --vdd, or SIGNOFF_DIR and SIGNOFF_VDD")
+    args = run_arguments(parser, argv)
     figures = {"sine": sine, "step": step, "codes": codes}[args.bench](
         args.run_dir, args.vdd)
     for name, value in figures.items():

@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 import tomllib
@@ -12,6 +11,8 @@ from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
+
+from flodex.waveform import run_arguments
 
 from flodex.adc import PINS, load
 from flodex.converter import conversion_readings, wrong_decisions
@@ -230,11 +231,7 @@ def report(gain, results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU time and integration floor of the cost deck")
-    parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    args = parser.parse_args(argv)
-    if args.run_dir is None or args.vdd is None:
-        parser.error("needs --run-dir and --vdd, or SIGNOFF_DIR and SIGNOFF_VDD")
+    args = run_arguments(parser, argv)
     try:
         log_text = (Path(args.run_dir) / "run.log").read_text()
         runs = {tolerance: read_run(args.run_dir, tolerance, args.vdd) for tolerance in SETTINGS}

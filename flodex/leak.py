@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -11,7 +10,7 @@ from typing import NamedTuple
 import numpy as np
 
 from flodex.converter import DAC_BITS
-from flodex.waveform import crossings, read_table, value_at
+from flodex.waveform import crossings, read_table, run_arguments, value_at
 
 TABLE_FILE      = "leak.txt"
 KICK_FILE       = "kick.txt"
@@ -194,11 +193,7 @@ def read_run(run_dir):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Top-plate leakage of the full-scale holds")
-    parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    args = parser.parse_args(argv)
-    if args.run_dir is None or args.vdd is None:
-        parser.error("needs --run-dir and --vdd, or SIGNOFF_DIR and SIGNOFF_VDD")
+    args = run_arguments(parser, argv)
     try:
         table = read_run(args.run_dir)
         results = figures(table, args.vdd)

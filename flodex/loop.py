@@ -3,13 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from flodex.adc import load
-from flodex.waveform import crossings, value_at
+from flodex.waveform import crossings, run_arguments, value_at
 
 SIGNALS = ["topp", "topn", "fb", "rs"]
 
@@ -56,13 +55,9 @@ def loop_error(vt, vf):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed-loop filter error of a converter run")
-    parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--lsb-top", type=float, default=7.8125e-3,
                         help="top-plate voltage of one LSB (V); the default takes a as 1")
-    args = parser.parse_args(argv)
-    if args.run_dir is None or args.vdd is None:
-        parser.error("needs --run-dir and --vdd, or SIGNOFF_DIR and SIGNOFF_VDD")
+    args = run_arguments(parser, argv)
     table = load(args.run_dir, SIGNALS, "loop.txt")
     vt, vf = readings(table, args.vdd)
     fit = loop_error(vt[DISCARDED:], vf[DISCARDED:])

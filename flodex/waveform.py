@@ -2,6 +2,7 @@
 # waveform.py  ngspice wrdata tables and threshold crossings
 # ------------------------------------------------------------------------------
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -63,3 +64,13 @@ def crossings(time, value, level, rising):
 
 def value_at(time, value, instants):
     return np.interp(instants, time, value)
+
+
+def run_arguments(parser, argv=None):
+    """--run-dir and --vdd of a bench's post script, from signoff's environment by default."""
+    parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    args = parser.parse_args(argv)
+    if args.run_dir is None or args.vdd is None:
+        parser.error("needs --run-dir and --vdd, or SIGNOFF_DIR and SIGNOFF_VDD")
+    return args
