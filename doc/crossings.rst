@@ -163,6 +163,17 @@ rppd resistors of the bias cell warn there that V(i1,c) exceeds the model's
 vmax during those steps. The same warning appears during the operating point
 of the sampling run at ss_1p32V_m40C.
 
+The leak bench, added with the kicked gate drives, ran at ff_1p08V_85C on
+the extracted core (``signoff sim diagnostics/crossings.toml leak --corner
+ff_1p08V_85C``, tree of commit 3d5a3e4). It lost 0.288 LSB against the 0.05
+LSB row, and the largest held stress on a kicked gate was 1.189 V against
+1.08 V (b_late to topp), because the kick follows the supply while the plate
+dip does not (failure note 36). Both stand in signoff/pending. The other
+benches were not rerun on the kicked drives, and since that change
+diagnostics/crossings.toml gives the filter core its layout key, so a rerun
+simulates the extracted core where the figures above came from the
+schematic.
+
 4. Cost
 =======
 

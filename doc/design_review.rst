@@ -229,13 +229,10 @@ signoff/pending where they hold a row.
      - At ff a full-scale input reads 251 to 254, through weak-inversion
        leakage of the off top-plate switches.
      - minor
-     - Open, and rated too low: the leak is the converter's main distortion
-       at ff (R30). The filter's feedback-drive and read switches lose about
-       4 LSB at ff. A gate drive below ground, tried on scratch copies of the
-       CDAC and the filter, gave 255 at every corner but stalled one tt
-       overload run, so it is not in the design yet (failure notes 20, 29
-       and 30). It stands in signoff/pending as top_plate_leak.
-     - adc_dc at ff prints clipped_code.
+     - Rated too low: the leak was the converter's main distortion at ff
+       (R30), where it is now mended by kicked gate drives.
+     - adc_dc prints clipped_code (row full_scale); the leak bench (row
+       leak).
    * - R23
      - device_stress misses by about 1 mV held for 1 ns.
      - minor
@@ -292,9 +289,9 @@ signoff/pending where they hold a row.
 
 The drawn core was reviewed from its netlists, the codes of the converter
 benches at each corner and a clean CI run of commit 6fa2a00, with reruns of
-adc_sine that saved the top plates. The table continues the numbering. R30,
-R32, R35, R38, R39 and R40 concern the top-plate leak and the model and are
-listed with that work in signoff/pending.
+adc_sine that saved the top plates. The table continues the numbering. R32
+concerns the error and noise model, which is not built yet, and stands with
+it in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -364,3 +361,51 @@ listed with that work in signoff/pending.
        to reltol 1e-4 with rshunt.
      - adc_dc at every corner (row decisions); tests/test_converter.py
        (a planted wrong decision, a late decision, missing outputs).
+   * - R30
+     - The top-plate leak was the converter's main distortion: adc_sine
+       read 44.6 dB at ff on the corrected figure, with bin 3 at -44.7 dBc,
+       because the MSB trial takes a plate to -0.24 V and the off switches
+       on it conduct.
+     - serious
+     - Every off switch on a top plate (feedback drive, C1 and C2 read, C3A
+       and C3B read, top reset) has a kicked gate drive that takes its gate
+       to about -0.3 V at tt and -0.45 V at ff for the search, from the
+       first conversion after reset and in clipped conversions (failure
+       note 35).
+     - leak bench at every corner (row leak); adc_dc (row full_scale);
+       adc_sine at tt in CI and at ss and ff with make sine-corners.
+   * - R35
+     - Full scale at ff read 249 with no row to hold it.
+     - moderate
+     - Row full_scale holds adc_dc's clipped_code at 255 at every corner. It
+       is a coarse check: 255 holds while the shortfall stays under about
+       1.5 LSB, which the leak row covers.
+     - adc_dc at every corner.
+   * - R38
+     - A DC sweep cannot measure the leak of a kicked gate, which is
+       negative only in a transient.
+     - serious
+     - The leak bench is a transient with the real drivers and phases, and
+       reads the plate voltage from the same run.
+     - leak bench at every corner.
+   * - R39
+     - A clipped code of 255 is blind to a leak under about 1.5 LSB.
+     - serious
+     - The leak bench runs the core and the CDAC as impulse does, after
+       power-up and four running conversions, holds each plate at the MSB
+       trial of a full-scale input (0x80 at +1.0 V and -1.0 V) through the
+       search, and prints the charge lost in LSB, scaled by a 64-code DAC
+       step of the same run. Row leak holds it at 0.05 LSB or less.
+     - leak at every corner; tests/test_leak.py.
+   * - R40
+     - A kicked gate puts its devices beyond vdd, and the kick is smaller at
+       ff and 1.08 V while the plate dip is not.
+     - moderate
+     - The leak bench prints the largest voltage from a kicked gate to a
+       terminal of its devices while the gate is below ground, held 1 ns,
+       and the reverse bias of the PMOS drains on it, within BVPNW (12 V)
+       of the SG13G2 Process Specification Rev. 1.2, Section 2.2. Rows
+       kick_stress_tt, _ss and _ff and kick_junction hold them. At ss the
+       stress misses in the cleared conversion after reset, and at the ff,
+       1.08 V crossing the leak misses (failure note 36).
+     - leak at every corner; make crossings (leak at ff_1p08V_85C).

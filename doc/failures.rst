@@ -838,3 +838,92 @@ relation v_end - v_first = a (y - 128) by about 2 LSB, because their plates
 dip to -0.24 V and the off switches drain charge (note 20), and the first
 fit, over every conversion, refused the record. The power deck holds seven
 coded conversions, so the fit takes four or more.
+
+35. Kicked gate drives of the top-plate switches
+================================================
+
+The off switches on the top plates conducted once the MSB trial of a
+full-scale input took a plate below ground (notes 20, 29 and 30). The gates
+of the feedback-drive, read and top-reset switches are now driven below the
+lowest plate. A PMOS pulls each gate down to about one threshold, then a
+cmim kick capacitor takes it further down, and a cascoded PMOS pull-up,
+whose gate pulse waits for the kick node, drives it high. fb_on and the top
+reset are kicked when trk falls at 40 ns. Each C3 read gate is kicked 5 ns
+after its own read and again with trk in the conversion that integrates its
+capacitor, the C1 and C2 read gate on either, and a cleared conversion
+kicks both C3 gates. Four attempts were needed.
+
+The first schematic (kick capacitors of 110, 31, 16 and 16 fF) took the
+gates to -0.44 to -0.55 V at ff, and the +1.0 V conversions of adc_dc at ff
+lost 0.005 LSB each, except the first one after the cleared conversion,
+which read 247: sel had been high in the cleared conversion, so a_late had
+not yet been kicked. The logic now kicks both C3 gates in a cleared
+conversion, and the codes read 255 at every corner.
+
+The leak bench then showed what a full-scale conversion cannot: held at
+0x80 through the search, the plate lost 0.065, 0.11 and 0.34 LSB (tt, ss,
+ff) with capacitors sized for -0.3 V, mostly through the read switch of the
+held C3, whose gate sat at -0.27 V against a plate at -0.22 V. With the
+capacitors 1.4 times larger it lost 0.0015, 0.0029 and 0.018 LSB. A copy
+with the top-plate switches at L = 0.13 um lost 0.008 LSB at ff and was not
+taken, because it redraws the switches.
+
+On the first drawn core the wiring of read_late, a_late and b_late (20 to
+26 fF) about equalled their kick capacitors, and the leak bench lost 17 to
+20 LSB at every corner, with a_late at +0.09 V at ss. Capacitors resized for
+the wiring (36, 32 and 34 fF) still lost 1.0, 0.41 and 2.2 LSB on the P
+plate: a_late and b_late couple 4.7 fF to rst_on, which rises at 45 ns as
+the search starts and lifts them by about 0.1 V, and each C3 gate was then
+kicked only in every other conversion, so it drifted up between kicks. The
+second kick of each C3 gate with trk and capacitors of 57 and 53 fF gave the
+figures below (``signoff sim signoff/flodex.toml leak --corner NAME``, tree
+of commit a27dc5b, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - leak_lsb
+     - Lowest plate (V)
+     - kick_stress_v
+     - kick_junction_v
+   * - tt_1p20V_27C
+     - 0.0034
+     - -0.272
+     - 1.160
+     - 1.603
+   * - ss_1p08V_m40C
+     - 0.0006
+     - -0.297
+     - 1.128
+     - 1.317
+   * - ff_1p32V_85C
+     - 0.022
+     - -0.260
+     - 1.303
+     - 1.877
+
+Before the kicked drives the same bench lost 3.4, 0.13 and 11.3 LSB. The
+held 0x80 keeps a plate below ground for 80 ns, where a real full-scale
+conversion lifts it after the MSB trial, so the bench is the worst case.
+
+36. Kick depth between leak and stress
+======================================
+
+The depth of a kick is bounded on both sides. The switch conducts unless its
+gate is well below the lowest plate (-0.21 to -0.30 V), and its gate to the
+high plate, about 0.82 V in the MSB trial, must stay within vdd, so the gate
+may not go below 0.82 V - vdd: -0.50 V at ff, -0.38 V at tt and -0.26 V at
+ss. The kick follows vdd while the plate dip does not, so the window closes
+at low supply and high temperature.
+
+At ff_1p08V_85C (``signoff sim diagnostics/crossings.toml leak --corner
+ff_1p08V_85C``, extracted core, tree of commit 3d5a3e4) the bench lost
+0.288 LSB against 0.05, and the largest held stress was 1.189 V against
+1.08 V (b_late to topp). At ss_1p08V_m40C the stress reads 1.128 V against
+1.08 V in the cleared conversion after reset, where fb_on is kicked while
+the OTA output, whose common-mode feedback has not yet run, still sits near
+1.0 V. Both stand in signoff/pending. A narrower excursion of the high
+plate, switches drawn at L = 0.13 um (half the leak at ff in a scratch
+copy), or a kick that tracks the plate dip rather than vdd would widen the
+window; none of them is in the design yet.

@@ -113,12 +113,10 @@ extracted coefficients.
 3. Results
 ==========
 
-The table gives the figures of ``signoff run -j 2 signoff/filter.toml`` on
-the working tree based on commit 735dc59, which ended SIGNOFF PASS. drc found
-no violation, lvs matched 223 devices (119 NMOS, 79 PMOS, 20 cap_cmim and
-5 rppd) and 14 ports, and the planted fault was caught (lvs fails when one C1
-unit is moved into C3A in the map). The schematic row comes from ``signoff sim
--j 2 signoff/filter.toml filter_core --schematic`` on the same netlists.
+The table gives the figures of ``signoff run signoff/filter.toml`` on the
+tree of commit 3d5a3e4, which ended SIGNOFF PASS. drc found no violation,
+lvs matched the schematic, and the planted fault was caught (lvs fails when
+one C1 unit is moved into C3A in the map).
 
 .. list-table::
    :header-rows: 1
@@ -129,29 +127,25 @@ unit is moved into C3A in the map). The schematic row comes from ``signoff sim
      - ss_1p08V_m40C
      - ff_1p32V_85C
    * - core_coefficient_2 (filter_core.g1, 1.96 to 2.04)
-     - 1.9883
-     - 1.9942
-     - 1.9834
-   * - filter_core.g1 on the schematic
-     - 2.0070
-     - 2.0096
-     - 2.0034
+     - 1.9891
+     - 1.9910
+     - 1.9797
    * - cell size
-     - 193.5 um x 285.2 um
+     - 193.5 um x 285.8 um
      -
      -
    * - area
-     - 55,167 um2
+     - 55,293 um2
      -
      -
    * - extracted wiring, all nets
-     - 2,041 fF
+     - 2,068 fF
      -
      -
 
 The table gives the extracted wiring capacitance of the critical nets, summed
-from the Cw elements of the same run's extracted netlist, coupling to every
-other net included.
+from the Cw elements of the same run's extracted netlist at tt, coupling to
+every other net included.
 
 .. list-table::
    :header-rows: 1
@@ -164,18 +158,16 @@ other net included.
      - 49.4
      - 45.0
    * - outp, outn
-     - 68.9
-     - 69.9
+     - 68.7
+     - 69.5
    * - topp, topn
-     - 22.6
+     - 22.5
      - 16.7
 
-The table gives the wiring of the kicked gates, summed in the same way, beside
-their kick capacitors. The filter schematic carries no wiring load on these
-nets, so the drawn kick of read_late, a_late and b_late is shallower than on
-the schematic. The kick depth of the extracted core was not measured.
-read_late, a_late and b_late run the width of the band to reach their
-switches, and a_late and b_late share 5.7 fF with each other.
+The table gives the wiring of the kicked gates, summed in the same way,
+beside their kick capacitors, which are sized for it. read_late, a_late and
+b_late run the width of the band to reach their switches, and a_late and
+b_late couple to each other and to rst_on (failure note 35).
 
 .. list-table::
    :header-rows: 1
@@ -185,27 +177,22 @@ switches, and a_late and b_late share 5.7 fF with each other.
      - Wiring (fF)
      - Kick capacitor (fF)
    * - fb_on
-     - 12.5
-     - 82 (XCKF)
+     - 12.9
+     - 97 (XCKF)
    * - read_late
-     - 19.6
-     - 23 (XCKR)
+     - 19.7
+     - 36 (XCKR)
    * - a_late
-     - 23.6
-     - 12 (XCKA)
+     - 24.2
+     - 57 (XCKA)
    * - b_late
-     - 25.5
-     - 12 (XCKB)
+     - 26.2
+     - 53 (XCKB)
 
 The table gives the impulse coefficients of the extracted core in the whole
-loop (worse parity). They come from ``signoff sim ... impulse --corner NAME
---samples 0`` on a copy of signoff/flodex.toml that gives flodex_filter its
-layout key, with a copy of bench/impulse.sp that leaves out the
-feedback-switch probe. They were made on the layout of commit e981194, before
-the kicked gate drives, and have not been rerun on the present layout.
-bench/impulse.sp itself stops on an extracted core, because the probe
-@n.xfilt.xmfbp.nsg13_lv_nmos[gds] names a schematic device, which extraction
-renumbers.
+loop, each parity's, from ``signoff sim signoff/flodex.toml impulse --corner
+NAME --samples 0`` on the tree of commit a27dc5b. The kicked drives lowered
+g1 at ff by about 0.5 % against the layout before them (1.9782 then).
 
 .. list-table::
    :header-rows: 1
@@ -215,15 +202,11 @@ renumbers.
      - tt_1p20V_27C
      - ss_1p08V_m40C
      - ff_1p32V_85C
-   * - g1, extracted core
-     - 1.9849
-     - 1.9836
-     - 1.9782
-   * - g2, extracted core
-     - -0.9874
-     - -0.9879
-     - -0.9859
-   * - g1, g2 on the schematic
-     - 2.0042, -1.0035
-     - not run
-     - not run
+   * - g1, parity 0 and 1
+     - 1.9861, 1.9888
+     - 1.9837, 1.9846
+     - 1.9685, 1.9713
+   * - g2, parity 0 and 1
+     - -0.9997, -0.9947
+     - -0.9937, -0.9894
+     - -0.9982, -0.9900
