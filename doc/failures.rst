@@ -927,3 +927,17 @@ the OTA output, whose common-mode feedback has not yet run, still sits near
 plate, switches drawn at L = 0.13 um (half the leak at ff in a scratch
 copy), or a kick that tracks the plate dip rather than vdd would widen the
 window; none of them is in the design yet.
+
+37. A decision against 0.55 mV at ss
+====================================
+
+With the kicked drives, adc_dc at ss_1p08V_m40C (``signoff sim
+signoff/flodex.toml adc_dc``, tree of commit a27dc5b, reltol 1e-4 with
+rshunt) took one of its 200 decisions against its input: the last bit trial
+of conversion 19 read 0.553 mV at the comparator's clock edge and decided
+the other way, just past the 0.5 mV margin of the row decisions. tt and ff
+read 0, and the same deck on the design before the kicked drives read 0 at
+every corner. adc_sine at tt on that earlier design had one such decision at
+0.515 mV, where a run at reltol 3e-5 had none (note 34). Whether this is the
+comparator's own resolution near 0.5 mV or integration error at the latch
+has not been found, and the row's miss stands in signoff/pending.
