@@ -21,11 +21,12 @@ vinnsrc    vinn_src 0  sin(0.5 {-amplitude/2} {f_tone})
 * Run
 * ==============================================================================
 
-* The configuration sets reltol. rshunt puts 1 TOhm from every node to ground
-* (a 5 s time constant on a top plate), which lets the run through where
-* "timestep too small" stopped it at 7.51 us, 0.5 ns into a comparator
-* decision, at 3e-4 without it.
-.options rshunt=1e12
+* The configuration sets reltol. rshunt puts a conductance from every node to
+* ground. At 1e12 Ohm the run stopped with "timestep too small" at 13.13 us,
+* inside a comparator decision, and so it did with itl4=100, gmin=1e-11 or
+* xtrtol=3; at 1e11 Ohm (a 0.5 s time constant on a top plate) it runs
+* through. Without rshunt it had stopped at 7.51 us at reltol 3e-4.
+.options rshunt=1e11
 
 * The top plates give each conversion's residue and each decision's input.
 .control

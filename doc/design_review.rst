@@ -324,10 +324,12 @@ it in signoff/pending.
      - The model, agreement and logic benches would take CI past 200
        CPU-minutes, with adc_sine at the 40-minute cap.
      - moderate
-     - adc_dc now holds 25 conversions instead of 59 (about 15 minutes a
-       run). adc_sine at 3e-4 fails the floor study (57 wrong decisions),
-       so it stays at 1e-4. The README gives the CPU of each bench from
-       the CI run.
+     - adc_dc now holds 25 conversions instead of 59 (about 15 CPU-minutes
+       a run, 27 with the kicked gate drives). adc_sine at 3e-4 fails the
+       floor study (57 wrong decisions), so it stays at 1e-4. The README
+       gives the time of each bench from the CI run; the kicked drives took
+       adc_sine to about 65 CPU-minutes, over the 40 of a run (pending as
+       cpu_budget).
      - README.md, CPU table.
    * - R36
      - The README gave conversion_tt from the CI run of an older design.

@@ -938,6 +938,26 @@ of conversion 19 read 0.553 mV at the comparator's clock edge and decided
 the other way, just past the 0.5 mV margin of the row decisions. tt and ff
 read 0, and the same deck on the design before the kicked drives read 0 at
 every corner. adc_sine at tt on that earlier design had one such decision at
-0.515 mV, where a run at reltol 3e-5 had none (note 34). Whether this is the
-comparator's own resolution near 0.5 mV or integration error at the latch
-has not been found, and the row's miss stands in signoff/pending.
+0.515 mV, where a run at reltol 3e-5 had none (note 34). The comparator
+bench at ss decides correctly at 0.55 mV and at 0.3 mV (``signoff sim
+signoff/flodex.toml comparator --corner ss_1p08V_m40C --at
+overdrive=0.55m``). adc_dc at ss at reltol 5e-5 (``signoff sim
+diagnostics/floor.toml adc_dc -D reltol=5e-5``, same design) read no wrong
+decision, with every row met, in 1,775 CPU-seconds against 1,617 at 1e-4.
+The miss is therefore integration error at the latch, not the circuit.
+Moving adc_dc to 5e-5 needs its runs at tt and ff first, and the row's miss
+stands in signoff/pending until then.
+
+38. Timestep too small in adc_sine at tt with the kicked drives
+===============================================================
+
+In the CI run of commit 1a15762 adc_sine at tt_1p20V_27C stopped with
+"timestep too small" at 13.13 us, 80.6 ns into conversion 63, inside a
+comparator decision, so conversion_tt gave no value. Copies of the deck at
+reltol 1e-4 stopped at the same instant with itl4=100, with gmin=1e-11 and
+with xtrtol=3 (``signoff sim`` at tt on the design of commit a27dc5b, about
+62 CPU-minutes each). With rshunt at 1e11 Ohm in place of 1e12 it ran
+through and gave 80.87 dB corrected and 67.78 dB plain, with no wrong
+decision, in 66.7 CPU-minutes. At 1e11 Ohm a top plate of 5.2 pF has a time
+constant of 0.5 s, 1.6e-4 of a held voltage in a search, so adc_sine now
+sets rshunt=1e11. adc_dc keeps 1e12, which runs through at every corner.
