@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from flodex.converter import (CODE_BITS, DAC_BITS, HANDOVERS, codes_at_valid, comparator_slack,
+from flodex.converter import (CODE_BITS, DAC_BITS, HANDOVERS, comparator_slack,
                               conversion_readings, lowest_plates, phase_gaps, wrong_decisions)
 from flodex.residue import HISTORY, corrected, corrected_sndr, residues
 from flodex.spectrum import sndr_db
